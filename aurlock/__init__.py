@@ -1,0 +1,1 @@
+"""Aurlock regulated 2x charge pump: design scripts and measurements."""

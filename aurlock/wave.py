@@ -1,0 +1,218 @@
+"""Waveform measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform is missing, garbled or too short for the measurement."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors against one time scale.
+
+    wrdata writes a scale column before each vector, so a row holds 2 * len(names) numbers.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveError(f"{path} is not a table of numbers: {error}") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 4:
+        raise WaveError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, "
+                        f"not {2 * len(names)} columns of {', '.join(names)}")
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path} holds values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path} has a time scale that goes back")
+    data = {"time": time}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
+
+
+def _window(time, start, stop):
+    if stop <= start or start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                        f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    return (time >= start) & (time <= stop)
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop], by the trapezoid rule on a non-uniform scale."""
+    _window(time, start, stop)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    points = np.interp(grid, time, values)
+    return float(np.trapezoid(points, grid) / (stop - start))
+
+
+def cycle_averages(time, values, start, period, count):
+    """Average of each of count whole clock periods from start."""
+    return np.array([average(time, values, start + k * period, start + (k + 1) * period) for k in range(count)])
+
+
+def missed_cycles(time, gate, supply, start, period, count, fall=0.25, back=0.1):
+    """Count periods in which the gate does not fall below supply - fall and then return above supply - back.
+
+    Each period runs from start + k * period; the return must come after the fall, inside the same period.
+    """
+    _window(time, start, start + count * period)
+    drop = supply - gate
+    missed = 0
+    for k in range(count):
+        inside = _window(time, start + k * period, start + (k + 1) * period)
+        indices = np.flatnonzero(inside)
+        fell = indices[drop[indices] > fall]
+        if fell.size == 0:
+            missed += 1
+            continue
+        after = indices[indices > fell[0]]
+        if not np.any(drop[after] < back):
+            missed += 1
+    return missed
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upward (rising) or downward, by linear interpolation."""
+    above = values > level
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+    left, right = values[found], values[found + 1]
+    return time[found] + (level - left) / (right - left) * (time[found + 1] - time[found])
+
+
+def missed_on(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
+    """Count periods in which the gate is not within near of the on-level from settle after the request rises
+    until it falls.  The request is a full-swing logic signal; its half-swing crossings mark the phase.
+    """
+    _window(time, start, start + count * period)
+    half = 0.5 * (float(np.max(request)) + float(np.min(request)))
+    rises = crossings(time, request, half, True)
+    falls = crossings(time, request, half, False)
+    missed = 0
+    for k in range(count):
+        begin, end = start + k * period, start + (k + 1) * period
+        up = rises[(rises >= begin) & (rises < end)]
+        if up.size == 0:
+            missed += 1
+            continue
+        down = falls[falls > up[0]]
+        if down.size == 0 or down[0] - up[0] <= settle:
+            missed += 1
+            continue
+        inside = (time >= up[0] + settle) & (time <= down[0])
+        if not np.any(inside) or np.max(np.abs(gate[inside] - level[inside])) > near:
+            missed += 1
+    return missed
+
+
+def edge_times(time, values, start, period, count):
+    """Worst 10 to 90 % rise and fall times (s) over count periods from start.
+
+    Each period is judged between its own lowest and highest value, so a regulated on-level that moves from
+    cycle to cycle is followed.
+    """
+    _window(time, start, start + count * period)
+    rises, falls = [], []
+    for k in range(count):
+        inside = (time >= start + k * period) & (time <= start + (k + 1) * period)
+        cut_time, cut = time[inside], values[inside]
+        low, high = float(np.min(cut)), float(np.max(cut))
+        if high - low <= 0:
+            raise WaveError(f"period {k} has no swing")
+        ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
+        for rising, found in ((True, rises), (False, falls)):
+            first = crossings(cut_time, cut, ten if rising else ninety, rising)
+            last = crossings(cut_time, cut, ninety if rising else ten, rising)
+            for begin in first:
+                later = last[last > begin]
+                if later.size:
+                    found.append(later[0] - begin)
+    if not rises or not falls:
+        raise WaveError("no complete rising or falling edge between the 10 and 90 % levels")
+    return max(rises), max(falls)
+
+
+def dead_times(time, off, off_level, off_rising, on, on_level, on_rising, start, period, count):
+    """Delay from one switch's turn-off event to the other's turn-on event in each period (s).
+
+    A negative value means the turn-on came first, so the two switches overlapped.  Returns the smallest.
+    """
+    _window(time, start, start + count * period)
+    offs = crossings(time, off, off_level, off_rising)
+    ons = crossings(time, on, on_level, on_rising)
+    found = []
+    for k in range(count):
+        begin, end = start + k * period, start + (k + 1) * period
+        one = offs[(offs >= begin) & (offs < end)]
+        other = ons[(ons >= begin) & (ons < end)]
+        if one.size == 0 or other.size == 0:
+            raise WaveError(f"period {k} lacks a turn-off or a turn-on edge")
+        found.append(other[0] - one[0])
+    return min(found)
+
+
+def tone(time, values, frequency, start, stop):
+    """Complex amplitude of the tone at frequency over [start, stop] (a whole number of its periods)."""
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise WaveError(f"the window holds {cycles:.4f} periods of {frequency:g} Hz, not a whole number")
+    _window(time, start, stop)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    points = np.interp(grid, time, values)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+    return complex(2 * np.trapezoid(points * phasor, grid) / (stop - start))
+
+
+def crossover(frequencies, gains):
+    """Unity-gain frequency and phase margin from loop gains T(f) at rising frequencies.
+
+    The loop gain is the ratio that the injection sees, so the margin is 180 deg plus the phase of T.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise WaveError("need two or more rising frequencies")
+    magnitude = np.abs(gains)
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if below.size == 0:
+        raise WaveError("the loop gain does not cross unity between the tones")
+    k = below[0]
+    share = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    unity = math.exp(math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k]))
+    phases = np.unwrap(np.angle(gains))
+    phase = phases[k] + share * (phases[k + 1] - phases[k])
+    margin = math.degrees(phase) % 360 - 180
+    return unity, margin
+
+
+def step_figures(time, vout, start, period, edges, after):
+    """Worst deviation (%) and settling time (s) of the cycle-averaged output around each load edge.
+
+    Each edge at time t is judged against the average of the cycle just before it; the deviation is the largest
+    distance of a cycle average from it within `after` seconds, and settling is the time from the edge until the
+    cycle averages stay within 1 % of the final cycle average of that interval.
+    """
+    worst_deviation, worst_settle = 0.0, 0.0
+    for edge in edges:
+        first = start + math.floor((edge - start) / period) * period
+        reference = average(time, vout, first - period, first)
+        count = int(round(after / period))
+        averages = cycle_averages(time, vout, first, period, count)
+        deviation = float(np.max(np.abs(averages - reference)) / reference * 100)
+        final = averages[-1]
+        outside = np.flatnonzero(np.abs(averages - final) > 0.01 * final)
+        settle = 0.0 if outside.size == 0 else (first + (outside[-1] + 1) * period) - edge
+        if outside.size and outside[-1] >= count - 2:
+            raise WaveError(f"the output has not settled within {after * 1e6:.3g} us of the edge at "
+                            f"{edge * 1e6:.3g} us")
+        worst_deviation = max(worst_deviation, deviation)
+        worst_settle = max(worst_settle, settle)
+    return worst_deviation, worst_settle

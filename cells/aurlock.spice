@@ -1,0 +1,20 @@
+* Aurlock top cell
+.subckt aurlock VIN VSS VOUT CFT CFB CLK VREF IBIAS
+
+* Bias
+xbias VIN VSS IBIAS iea ilat ibuf iadl bias
+
+* Regulation path
+xdiv VOUT fb VSS fbdiv
+xea VIN VSS VREF fb eao iea ea
+xvi VIN VSS eao ierr vi
+
+* Switch drivers and phases
+xpdrv VIN VSS VOUT ckb ierr pg mpon ilat ibuf iadl pdrv
+xndrv VIN VSS cka ng ndrv
+xclk VIN VSS VOUT CLK mpon ng gc go cka ckb clkgen
+xls VIN VOUT VSS cka ckb gc go lsout
+
+* Power switches
+xsw VIN VSS CFB CFT VOUT pg ng gc go switches
+.ends aurlock
