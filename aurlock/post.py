@@ -31,12 +31,22 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def startup(folder):
+def missed_figures(folder):
+    """Missed P-switch cycles by either test, the on-level test alone, and the worst flip delay."""
     data = wave.read_wrdata(Path(folder, "wave.dat"), ["vin", "pg", "von", "ckb"])
     start, period, count = read_times(folder, 3)
     count = int(round(count))
-    show("missed", wave.missed_cycles(data["time"], data["pg"], data["vin"], start, period, count))
-    show("missed_on", wave.missed_on(data["time"], data["pg"], data["von"], data["ckb"], start, period, count))
+    time = data["time"]
+    swing = wave.missed_flags(time, data["pg"], data["vin"], start, period, count)
+    on = wave.missed_on_flags(time, data["pg"], data["von"], data["ckb"], start, period, count)
+    show("missed", int(np.sum(swing | on)))
+    show("missed_on", int(np.sum(on)))
+    show("tflip_ns", 1e9 * wave.flip_delay(time, data["pg"], data["vin"], data["von"], data["ckb"],
+                                           start, period, count))
+
+
+startup = missed_figures
+pdrv = missed_figures
 
 
 def dcload(folder):
@@ -107,7 +117,7 @@ def loop(folder):
     show("pm_deg", margin)
 
 
-BENCHES = {"startup": startup, "dcload": dcload, "psrr": psrr, "loadstep": loadstep, "loop": loop}
+BENCHES = {"startup": startup, "pdrv": pdrv, "dcload": dcload, "psrr": psrr, "loadstep": loadstep, "loop": loop}
 
 
 def main(arguments):

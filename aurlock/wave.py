@@ -56,25 +56,29 @@ def cycle_averages(time, values, start, period, count):
     return np.array([average(time, values, start + k * period, start + (k + 1) * period) for k in range(count)])
 
 
-def missed_cycles(time, gate, supply, start, period, count, fall=0.25, back=0.1):
-    """Count periods in which the gate does not fall below supply - fall and then return above supply - back.
+def missed_flags(time, gate, supply, start, period, count, fall=0.25, back=0.1):
+    """Flag each period in which the gate does not fall below supply - fall and then return above supply - back.
 
     Each period runs from start + k * period; the return must come after the fall, inside the same period.
     """
     _window(time, start, start + count * period)
     drop = supply - gate
-    missed = 0
+    flags = np.zeros(count, dtype=bool)
     for k in range(count):
         inside = _window(time, start + k * period, start + (k + 1) * period)
         indices = np.flatnonzero(inside)
         fell = indices[drop[indices] > fall]
         if fell.size == 0:
-            missed += 1
+            flags[k] = True
             continue
         after = indices[indices > fell[0]]
-        if not np.any(drop[after] < back):
-            missed += 1
-    return missed
+        flags[k] = not np.any(drop[after] < back)
+    return flags
+
+
+def missed_cycles(time, gate, supply, start, period, count, fall=0.25, back=0.1):
+    """Number of periods that missed_flags flags."""
+    return int(np.sum(missed_flags(time, gate, supply, start, period, count, fall, back)))
 
 
 def crossings(time, values, level, rising):
@@ -88,29 +92,62 @@ def crossings(time, values, level, rising):
     return time[found] + (level - left) / (right - left) * (time[found + 1] - time[found])
 
 
-def missed_on(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
-    """Count periods in which the gate is not within near of the on-level from settle after the request rises
-    until it falls.  The request is a full-swing logic signal; its half-swing crossings mark the phase.
-    """
-    _window(time, start, start + count * period)
+def _phases(time, request, start, period, count):
+    """(rise, fall) times of the request in each period, None where it lacks a rise or a later fall."""
     half = 0.5 * (float(np.max(request)) + float(np.min(request)))
     rises = crossings(time, request, half, True)
     falls = crossings(time, request, half, False)
-    missed = 0
+    phases = []
     for k in range(count):
         begin, end = start + k * period, start + (k + 1) * period
         up = rises[(rises >= begin) & (rises < end)]
-        if up.size == 0:
-            missed += 1
+        down = falls[falls > up[0]] if up.size else falls[:0]
+        phases.append((up[0], down[0]) if down.size else None)
+    return phases
+
+
+def missed_on_flags(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
+    """Flag each period in which the gate is not within near of the on-level from settle after the request rises
+    until it falls.  The request is a full-swing logic signal; its half-swing crossings mark the phase.
+    """
+    _window(time, start, start + count * period)
+    flags = np.zeros(count, dtype=bool)
+    for k, phase in enumerate(_phases(time, request, start, period, count)):
+        if phase is None or phase[1] - phase[0] <= settle:
+            flags[k] = True
             continue
-        down = falls[falls > up[0]]
-        if down.size == 0 or down[0] - up[0] <= settle:
-            missed += 1
+        inside = (time >= phase[0] + settle) & (time <= phase[1])
+        flags[k] = not np.any(inside) or np.max(np.abs(gate[inside] - level[inside])) > near
+    return flags
+
+
+def missed_on(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
+    """Number of periods that missed_on_flags flags."""
+    return int(np.sum(missed_on_flags(time, gate, level, request, start, period, count, settle, near)))
+
+
+def flip_delay(time, gate, supply, level, request, start, period, count):
+    """Worst delay (s) from the request's half-swing edge to the gate crossing halfway between supply and level.
+
+    Falling gate after a rising request and rising gate after a falling request, each inside its own phase.
+    Periods in which the gate does not cross are left out; none crossing at all is an error.
+    """
+    _window(time, start, start + count * period)
+    middle = 0.5 * (supply + level)
+    delays = []
+    for k, phase in enumerate(_phases(time, request, start, period, count)):
+        if phase is None:
             continue
-        inside = (time >= up[0] + settle) & (time <= down[0])
-        if not np.any(inside) or np.max(np.abs(gate[inside] - level[inside])) > near:
-            missed += 1
-    return missed
+        up, down = phase
+        stop = min(start + (k + 1) * period + 0.5 * period, time[-1])
+        for edge, until, rising in ((up, down, False), (down, stop, True)):
+            inside = (time >= edge) & (time <= until)
+            found = crossings(time[inside], (gate - middle)[inside], 0.0, rising)
+            if found.size:
+                delays.append(found[0] - edge)
+    if not delays:
+        raise WaveError("the gate never followed the request")
+    return max(delays)
 
 
 def edge_times(time, values, start, period, count):
@@ -198,7 +235,8 @@ def step_figures(time, vout, start, period, edges, after):
 
     Each edge at time t is judged against the average of the cycle just before it; the deviation is the largest
     distance of a cycle average from it within `after` seconds, and settling is the time from the edge until the
-    cycle averages stay within 1 % of the final cycle average of that interval.
+    cycle averages stay within 1 % of the final cycle average of that interval.  An output still moving at the end
+    of the interval is given the whole interval, which is a lower bound.
     """
     worst_deviation, worst_settle = 0.0, 0.0
     for edge in edges:
@@ -211,8 +249,7 @@ def step_figures(time, vout, start, period, edges, after):
         outside = np.flatnonzero(np.abs(averages - final) > 0.01 * final)
         settle = 0.0 if outside.size == 0 else (first + (outside[-1] + 1) * period) - edge
         if outside.size and outside[-1] >= count - 2:
-            raise WaveError(f"the output has not settled within {after * 1e6:.3g} us of the edge at "
-                            f"{edge * 1e6:.3g} us")
+            settle = after
         worst_deviation = max(worst_deviation, deviation)
         worst_settle = max(worst_settle, settle)
     return worst_deviation, worst_settle

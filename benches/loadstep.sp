@@ -1,0 +1,30 @@
+* Aurlock load step
+.include include/pump.inc
+
+* Supply ramped from zero in 1 us
+vsup vsup 0 pwl(0 0 1u {vdd})
+
+* Load eased in after start-up, then 0.1 to 1 mA and back with 10 ns edges
+.param tfirst=8u
+.param tsecond=12u
+.param tafter=4u
+iload vout 0 pwl(0 0 1u 0 3u 0.1m {tfirst} 0.1m {tfirst+10n} 1m {tsecond} 1m {tsecond+10n} 0.1m)
+
+.param tstop={tsecond + tafter}
+.csparam tstart={1u}
+.csparam tper={1/fclk}
+.csparam edge1={tfirst}
+.csparam edge2={tsecond}
+.csparam after={tafter}
+
+.save v(vout)
+.tran 0.1n {tstop} uic
+
+.control
+run
+
+* Waveform for the cycle averages
+wrdata wave.dat v(vout)
+echo $&tstart $&tper $&edge1 $&edge2 $&after > times.txt
+.endc
+.end

@@ -1,0 +1,59 @@
+* Aurlock start-up from zero
+.include include/pump.inc
+
+* Supply ramped from zero in 1 us
+vsup vsup 0 pwl(0 0 1u {vdd})
+
+* Load sink, eased in below 0.2 V so that it cannot pull the empty output negative
+vld vout vl 0
+bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
+
+.param tramp=1u
+.param cycles=200
+.param tstop={tramp + cycles/fclk}
+.csparam tstart={tramp}
+.csparam tper={1/fclk}
+.csparam count={cycles}
+.csparam tend={tstop}
+.csparam tlast={tstop - 20/fclk}
+
+.save v(vin) v(vout) v(cft) v(cfb) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
++ v(xdut.xsw.wellc) v(xdut.xsw.wello) v(xdut.xpdrv.vmax)
+.tran 0.1n {tstop} uic
+
+.control
+run
+
+* Output after start-up
+meas tran m_avg avg v(vout) from=$&tlast to=$&tend
+meas tran m_peak max v(vout)
+
+* Largest node span in the core, an upper bound on any device voltage
+let top1 = (v(cft) + v(vout) + abs(v(cft) - v(vout)))/2
+let top2 = (v(xdut.xsw.wellc) + v(xdut.xsw.wello) + abs(v(xdut.xsw.wellc) - v(xdut.xsw.wello)))/2
+let top = (top1 + top2 + abs(top1 - top2))/2
+let top = (top + v(xdut.xpdrv.vmax) + abs(top - v(xdut.xpdrv.vmax)))/2
+let low = (v(cfb) - abs(v(cfb)))/2
+let span = top - low
+meas tran m_span max span
+
+* Largest forward bias of the switch wells and of MN's drain junction
+let fc1 = (v(vin) + v(cft) + abs(v(vin) - v(cft)))/2 - v(xdut.xsw.wellc)
+let fo1 = (v(cft) + v(vout) + abs(v(cft) - v(vout)))/2 - v(xdut.xsw.wello)
+let fp1 = v(cfb) - v(vin)
+let fn1 = -v(cfb)
+let fwd = (fc1 + fo1 + abs(fc1 - fo1))/2
+let fwd = (fwd + fp1 + abs(fwd - fp1))/2
+let fwd = (fwd + fn1 + abs(fwd - fn1))/2
+meas tran m_fwd max fwd
+
+echo "vout_avg = $&m_avg"
+echo "vout_peak = $&m_peak"
+echo "vdev_max = $&m_span"
+echo "vwell_fwd = $&m_fwd"
+
+* Waveforms for the cycle count
+wrdata wave.dat v(vin) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
+echo $&tstart $&tper $&count > times.txt
+.endc
+.end

@@ -1,0 +1,39 @@
+* Anti-deadlock pulse
+.subckt antidl VIN VSS CKB DISL DISR IADL
+
+* Fast complement
+XMinvn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMinvp ckbn CKB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* Delay chain, three slow stages for about 2 ns
+XMd1n d1 CKB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMd1p d1 CKB VIN VIN sg13_hv_pmos w=2u l=1u ng=1
+XMd2n d2 d1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMd2p d2 d1 VIN VIN sg13_hv_pmos w=2u l=1u ng=1
+XMd3n late_n d2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMd3p late_n d2 VIN VIN sg13_hv_pmos w=2u l=1u ng=1
+XMd4n late_p late_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMd4p late_p late_n VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XCPd1 d1 VSS cparasitic c=5f
+XCPd2 d2 VSS cparasitic c=5f
+XCPd3 late_n VSS cparasitic c=5f
+
+* Reference, 5 uA
+XMref IADL IADL VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XCref IADL VSS cap_cmim w=12u l=12u
+
+* Rising edge pulls DISR, 20 x reference while CKB is high and its late copy still low
+XMmr mr IADL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
+XMsr1 sr CKB mr VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XMsr2 DISR late_n sr VSS sg13_hv_nmos w=10u l=0.45u ng=2
+
+* Falling edge pulls DISL while CKB is low and its late copy still high
+XMml ml IADL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
+XMsl1 sl ckbn ml VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XMsl2 DISL late_p sl VSS sg13_hv_nmos w=10u l=0.45u ng=2
+
+* Wire loads
+XCPiref IADL VSS cparasitic c=20f
+XCPdisl DISL VSS cparasitic c=10f
+XCPdisr DISR VSS cparasitic c=10f
+.ends antidl

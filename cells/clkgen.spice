@@ -1,0 +1,77 @@
+* Non-overlapping clock generator
+.subckt clkgen VIN VSS VOUT CLK MPON NG GC GO CKA CKB
+
+* Clock input buffer
+XMC1P clkn CLK VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMC1N clkn CLK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMC2P clkp clkn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMC2N clkp clkn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* Switch state sense
+XMS1P ngn NG VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMS1N ngn NG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMS2P mponn MPON VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMS2N mponn MPON VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* GC and GO sense
+* These gates read VOUT-domain levels from VIN. A high input above VIN only
+* reverse-biases the PMOS, so no current flows.
+XMS3P gcn GC VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMS3N gcn GC VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMS4P gon GO VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMS4N gon GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* VOUT detector
+* Until VOUT is within a threshold of VIN, ready is low and the GC and GO
+* terms are bypassed, so the first cycles cannot wait on an empty VOUT domain.
+XMDP det VOUT VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMDN det VOUT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMRP ready det VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMRN ready det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* Bypass gates
+XMB1P gcok gcn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMB1Q gcok ready VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMB1N gcok gcn gcm VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMB1M gcm ready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMB2P gook gon VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMB2Q gook ready VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMB2N gook gon gom VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMB2M gom ready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Phase B gate, CKB = CLK and MN off and MC off
+XMP1P ckbn clkp VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMP2P ckbn ngn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMP3P ckbn gcok VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMP1N ckbn clkp pb1 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMP2N pb1 ngn pb2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMP3N pb2 gcok VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMP4P CKB ckbn VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMP4N CKB ckbn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Phase A gate, CKA = not CLK and MP off and MO off
+XMA1P ckan clkn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMA2P ckan mponn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMA3P ckan gook VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMA1N ckan clkn pa1 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMA2N pa1 mponn pa2 VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMA3N pa2 gook VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMA4P CKA ckan VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMA4N CKA ckan VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Wire loads
+XCC1 clkn VSS cparasitic c=5f
+XCC2 clkp VSS cparasitic c=5f
+XCS1 ngn VSS cparasitic c=5f
+XCS2 mponn VSS cparasitic c=5f
+XCS3 gcn VSS cparasitic c=5f
+XCS4 gon VSS cparasitic c=5f
+XCDT det VSS cparasitic c=5f
+XCRD ready VSS cparasitic c=10f
+XCB1 gcok VSS cparasitic c=5f
+XCB2 gook VSS cparasitic c=5f
+XCPB ckbn VSS cparasitic c=5f
+XCPA ckan VSS cparasitic c=5f
+XCKB CKB VSS cparasitic c=20f
+XCKA CKA VSS cparasitic c=20f
+.ends clkgen

@@ -1,0 +1,36 @@
+* Power switches
+.subckt switches VIN VSS CFB CFT VOUT PG NG GC GO
+
+* MP, 20 Ohm at full IERR with PG at 0.3 V at ss_cold
+XMP CFB PG VIN VIN sg13_hv_pmos w=1000u l=0.4u ng=100
+
+* MN, about 15 Ohm at ss_cold and 20 Ohm at ff_hot with VGS = VIN
+XMN CFB NG VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+
+* MC, 29 Ohm at ss_cold with VSG = VIN only
+XMC CFT GC VIN wellc sg13_hv_pmos w=400u l=0.4u ng=40
+
+* MC well selector
+XMCA wellc CFT VIN wellc sg13_hv_pmos w=10u l=0.4u ng=2
+XMCB wellc VIN CFT wellc sg13_hv_pmos w=10u l=0.4u ng=2
+
+* MO, 18 Ohm at ss_cold with VSG near 2.6 V
+XMO VOUT GO CFT wello sg13_hv_pmos w=360u l=0.4u ng=36
+
+* MO well selector
+XMOA wello VOUT CFT wello sg13_hv_pmos w=10u l=0.4u ng=2
+XMOB wello CFT VOUT wello sg13_hv_pmos w=10u l=0.4u ng=2
+
+* N-well to substrate, estimated from the switch areas
+XCWC wellc VSS cparasitic c=150f
+XCWO wello VSS cparasitic c=130f
+
+* Wire loads
+XCPG PG VSS cparasitic c=80f
+XCNG NG VSS cparasitic c=40f
+XCGC GC VSS cparasitic c=40f
+XCGO GO VSS cparasitic c=40f
+XCFB CFB VSS cparasitic c=60f
+XCFT CFT VSS cparasitic c=50f
+XCVO VOUT VSS cparasitic c=50f
+.ends switches
