@@ -18,7 +18,7 @@ bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 .csparam tlast={tstop - 20/fclk}
 
 .save v(vin) v(vout) v(cft) v(cfb) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
-+ v(xdut.xsw.wellc) v(xdut.xsw.wello) v(xdut.xpdrv.vmax)
++ v(xdut.xsw.wellc) v(xdut.xsw.wello)
 .tran 0.1n {tstop} uic
 
 .control
@@ -32,7 +32,6 @@ meas tran m_peak max v(vout)
 let top1 = (v(cft) + v(vout) + abs(v(cft) - v(vout)))/2
 let top2 = (v(xdut.xsw.wellc) + v(xdut.xsw.wello) + abs(v(xdut.xsw.wellc) - v(xdut.xsw.wello)))/2
 let top = (top1 + top2 + abs(top1 - top2))/2
-let top = (top + v(xdut.xpdrv.vmax) + abs(top - v(xdut.xpdrv.vmax)))/2
 let low = (v(cfb) - abs(v(cfb)))/2
 let span = top - low
 meas tran m_span max span

@@ -22,12 +22,16 @@ XMS4P gon GO VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMS4N gon GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * VOUT detector
-* Until VOUT is within a threshold of VIN, ready is low and the GC and GO
+* Until VOUT is within about 0.15 V of VIN, ready is low and the GC and GO
 * terms are bypassed, so the first cycles cannot wait on an empty VOUT domain.
-XMDP det VOUT VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMDN det VOUT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMRP ready det VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMRN ready det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMDS det nb VOUT VOUT sg13_hv_pmos w=4u l=1u ng=1
+XMRP detn det VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMRN detn det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMQP ready detn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMQN ready detn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Bypass gates
 XMB1P gcok gcn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -67,6 +71,8 @@ XCS2 mponn VSS cparasitic c=5f
 XCS3 gcn VSS cparasitic c=5f
 XCS4 gon VSS cparasitic c=5f
 XCDT det VSS cparasitic c=5f
+XCDB nb VSS cparasitic c=5f
+XCDN detn VSS cparasitic c=5f
 XCRD ready VSS cparasitic c=10f
 XCB1 gcok VSS cparasitic c=5f
 XCB2 gook VSS cparasitic c=5f

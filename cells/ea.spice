@@ -21,11 +21,11 @@ XM4 x mir VIN VIN sg13_hv_pmos w=40u l=1u ng=4
 * Second stage, 20 uA, short L to keep the first-stage pole high
 XM6 EAO x VIN VIN sg13_hv_pmos w=32u l=0.4u ng=4
 
-* Miller cap and nulling resistor, zero near 0.5 MHz
-XRZ x xz VSS rppd w=1u l=350u
-XCC xz EAO cap_cmim w=51u l=51u
+* Miller cap and nulling resistor, zero near 0.3 MHz
+XRZ x xz VSS rppd w=1u l=390u
+XCC xz EAO cap_cmim w=63u l=63u
 
-* Clamp replica of the V-to-I at 1/10 scale
+* V-to-I replica at 1/12 scale, its gate sits where IERR reaches 60 uA
 XRK1 VIN k1 VSS rppd w=2u l=38u
 XRK2 k1 k2 VSS rppd w=2u l=38u
 XRK3 k2 k3 VSS rppd w=2u l=38u
@@ -35,15 +35,20 @@ XRK6 k5 k6 VSS rppd w=2u l=38u
 XRK7 k6 k7 VSS rppd w=2u l=38u
 XRK8 k7 k8 VSS rppd w=2u l=38u
 XRK9 k8 k9 VSS rppd w=2u l=38u
-XRK10 k9 ksrc VSS rppd w=2u l=38u
-XMK kd EAO ksrc ksrc sg13_hv_pmos w=12u l=0.6u ng=1
+XRK10 k9 k10 VSS rppd w=2u l=38u
+XRK11 k10 k11 VSS rppd w=2u l=38u
+XRK12 k11 ksrc VSS rppd w=2u l=38u
+XMK kg kg ksrc ksrc sg13_hv_pmos w=10u l=0.6u ng=1
+XMKS kg iea VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 
-* Clamp threshold 5 uA, i.e. 50 uA in the V-to-I
-XMKS kd iea VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+* Level shift by one NMOS VGS at the clamp's own current density
+XMPS kp iea VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+XMPR kp kp VIN VIN sg13_hv_pmos w=24u l=1u ng=2
+XMPC kc kp VIN VIN sg13_hv_pmos w=24u l=1u ng=2
+XMNR kc kc kg VSS sg13_hv_nmos w=8u l=1u ng=2
 
-* Excess replica current pulls the first stage back, gain 10
-XMD kd kd VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XMC x kd VSS VSS sg13_hv_nmos w=10u l=1u ng=1
+* Clamp follower, takes over the 20 uA sink when EAO falls to the replica gate
+XMCL VIN kc EAO VSS sg13_hv_nmos w=32u l=1u ng=8
 
 * Wire loads
 XCP0 x VSS cparasitic c=10f
@@ -51,7 +56,7 @@ XCP1 mir VSS cparasitic c=10f
 XCP2 tail VSS cparasitic c=10f
 XCP3 EAO VSS cparasitic c=30f
 XCP4 iea VSS cparasitic c=20f
-XCP5 kd VSS cparasitic c=5f
-XCP6 ksrc VSS cparasitic c=10f
+XCP5 kc VSS cparasitic c=10f
+XCP6 kg VSS cparasitic c=10f
 XCP7 FB VSS cparasitic c=10f
 .ends ea

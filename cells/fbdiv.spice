@@ -30,8 +30,8 @@ XRL10 l9 l10 VSS rhigh w=1u l=27u
 XRL11 l10 l11 VSS rhigh w=1u l=27u
 XRL12 l11 VSS VSS rhigh w=1u l=27u
 
-* Feed-forward cap, lead centred near 2.5 MHz
-XCFF VOUT FB cap_cmim w=11u l=11u
+* Feed-forward cap, lead centred near 3 MHz
+XCFF VOUT FB cap_cmim w=9u l=9u
 
 * Wire loads
 XCP0 FB VSS cparasitic c=20f

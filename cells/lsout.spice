@@ -2,14 +2,15 @@
 .subckt lsout VIN VOUT VSS CKA CKB GC GO
 
 * Start-up detector
-* The PMOS reads VOUT against VIN and turns off once VOUT is within a
-* threshold of VIN, so the forcing below releases only after precharge.
-XMDP det VOUT VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMDN det VOUT VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMRP ready det VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMRN ready det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMFP force ready VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMFN force ready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* force holds GC and GO low, so MC and MO precharge VOUT from VIN, until VOUT
+* is within about 0.15 V of VIN. The 4:1 PMOS pair sets that offset against a
+* diode drop below VIN.
+XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMDS det nb VOUT VOUT sg13_hv_pmos w=4u l=1u ng=1
+XMFP force det VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMFN force det VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Input NOR gates, both shifter inputs held by force
 XMIA1 ckaf force VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
@@ -55,7 +56,7 @@ XMGB4 GO force VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Wire loads
 XCDT det VSS cparasitic c=5f
-XCRD ready VSS cparasitic c=5f
+XCDB nb VSS cparasitic c=5f
 XCFC force VSS cparasitic c=15f
 XCIA ckan VSS cparasitic c=5f
 XCIB ckbn VSS cparasitic c=5f

@@ -1,11 +1,6 @@
 * P-channel driver
 .subckt pdrv VIN VSS VOUT CKB IERR PG MPON ILAT IBUF IADL
 
-* Supply selector for the switch gate
-XMhi1 vhi VOUT VIN vhi sg13_hv_pmos w=4u l=0.4u ng=1
-XMhi2 vhi VIN VOUT vhi sg13_hv_pmos w=4u l=0.4u ng=1
-XChi vhi VSS cap_cmim w=26u l=26u
-
 * Bias mirrors
 XMlatd ILAT ILAT VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XMtail tail ILAT VSS VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -13,27 +8,29 @@ XMbufd IBUF IBUF VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMbufn pbias IBUF VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMbufp pbias pbias VIN VIN sg13_hv_pmos w=4u l=1u ng=1
 
-* On-level generator, replica is one finger of MP (N = 100)
-XR1 VIN rsrc VSS rppd w=1u l=9u
+* On-level generator
+* Size the replica as one of MP's 100 fingers and R1 for about 0.15 V at 45 uA, so MP copies IERR near 1:100.
+XR1 VIN rsrc VSS rppd w=1u l=12u
 XMrep IERR von rsrc rsrc sg13_hv_pmos w=10u l=0.4u ng=1
 
 * Standing sink on the replica drain sets MP's floor at zero IERR
 XMfloor IERR IBUF VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
 
 * Sinking buffer on VON
-* The replica's shortfall against IERR is taken by the diode, mirrored 20 x and sunk from VON.
+* The replica's shortfall against IERR is taken by the diode, mirrored 40 x and sunk from VON.
 XMqd IERR IERR VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMqm sinkg IERR VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMsd sinkg sinkg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMsink von sinkg VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
 XMpull von pbias VIN VIN sg13_hv_pmos w=0.4u l=1u ng=1
+* Size the reservoir at 26 pF (20 x MP's gate) to keep each charge dump under 5 % of the PG swing.
 XCres von VIN cap_cmim w=132u l=132u
 
 * Clock input
 XMckn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMckp ckbn CKB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
-* Latch, deliberately small tail
+* Latch, 4 uA tail
 XMinl disl ckbn tail VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMinr disr CKB tail VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMcll disl disl VIN VIN sg13_hv_pmos w=1u l=1u ng=1
@@ -69,15 +66,17 @@ XMa2p swn pug VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMrqn swin swn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMrqp swin swn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
-* Level shifter into the selector supply
+* Level shifter into the VOUT domain
+* The switch gate swings to VOUT, not to a VIN/VOUT selector: a selector has a dead zone while VOUT is
+* within a threshold of VIN, and its well diode then leaves the gate one junction below VIN at start-up.
 XMlsa lsn swin VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMlsb lsp swn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMlpa lsn lsp vhi vhi sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMlpb lsp lsn vhi vhi sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMlpa lsn lsp VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMlpb lsp lsn VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMh1n swgn lsp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMh1p swgn lsp vhi vhi sg13_hv_pmos w=2u l=0.4u ng=1
+XMh1p swgn lsp VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XMh2n swg swgn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMh2p swg swgn vhi vhi sg13_hv_pmos w=4u l=0.4u ng=1
+XMh2p swg swgn VOUT VOUT sg13_hv_pmos w=4u l=0.4u ng=1
 
 * Switch state back into VIN logic
 XMf1n swfbn swg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -85,7 +84,7 @@ XMf1p swfbn swg VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMf2n MPON swfbn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMf2p MPON swfbn VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 
-* Output stage
+* Output stage, 40 um each for PG edges under 2.5 ns into 1.4 pF
 XMpu PG pug VIN VIN sg13_hv_pmos w=40u l=0.4u ng=4
 XMsw PG swg von VSS sg13_hv_nmos w=40u l=0.45u ng=4
 

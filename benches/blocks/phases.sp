@@ -28,10 +28,10 @@ xsw vin 0 cfb cft vout pg ng gc go switches
 Vvon von 0 0.3
 XPD1P pa ckb vin vin sg13_hv_pmos w=4u l=0.4u ng=1
 XPD1N pa ckb 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
-XPD2P pb pa vin vin sg13_hv_pmos w=16u l=0.4u ng=2
-XPD2N pb pa 0 0 sg13_hv_nmos w=8u l=0.45u ng=1
+XPD2P pb pa vin vin sg13_hv_pmos w=24u l=0.4u ng=3
+XPD2N pb pa 0 0 sg13_hv_nmos w=12u l=0.45u ng=2
 XPD3P pg pb vin vin sg13_hv_pmos w=96u l=0.4u ng=12
-XPD3N pg pb von 0 sg13_hv_nmos w=64u l=0.45u ng=8
+XPD3N pg pb von 0 sg13_hv_nmos w=96u l=0.45u ng=12
 XPD4P pc pb vin vin sg13_hv_pmos w=2u l=0.4u ng=1
 XPD4N pc pb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XPD5P mpon pc vin vin sg13_hv_pmos w=2u l=0.4u ng=1
@@ -53,7 +53,7 @@ Vrin rin 0 PWL(0 0 1u {vdd})
 Vrout rout 0 PWL(0 0 1u 2.5)
 Vrmn rmn 0 PWL(0 0 1u 0.05)
 xrmn rin 0 rmn rin rout rin rin rout rout switches
-Vrmc rmc 0 PWL(0 0 1u {vdd-0.05})
+Vrmc rmc 0 PWL(0 0 1u 0 2u {vdd-0.05})
 xrmc rin 0 0 rmc rout rin 0 0 rout switches
 Vrmo rmo 0 PWL(0 0 1u 2.55)
 xrmo rin 0 0 rmo rmox rin 0 rmo 0 switches
@@ -109,6 +109,15 @@ let fwd_o2 = v(vout)-v(xsw.wello)
 let vwellc_fwd = max(vecmax(fwd_c1), vecmax(fwd_c2))
 let vwello_fwd = max(vecmax(fwd_o1), vecmax(fwd_o2))
 print vwellc_fwd vwello_fwd
+
+* Compare with the last 20 cycles
+meas tran fwd_c1_run max fwd_c1 from=$&t180 to=$&tstop
+meas tran fwd_c2_run max fwd_c2 from=$&t180 to=$&tstop
+meas tran fwd_o1_run max fwd_o1 from=$&t180 to=$&tstop
+meas tran fwd_o2_run max fwd_o2 from=$&t180 to=$&tstop
+let vwellc_fwd_run = max(fwd_c1_run, fwd_c2_run)
+let vwello_fwd_run = max(fwd_o1_run, fwd_o2_run)
+print vwellc_fwd_run vwello_fwd_run
 
 * Find the largest voltage across any switch
 let vmp = max(vecmax(abs(v(vin)-v(cfb))), vecmax(abs(v(vin)-v(pg))))

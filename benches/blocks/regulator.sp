@@ -11,7 +11,7 @@ ibias sup ibn dc 10u
 rshunt sup ibn 10meg
 vref vr0 0 dc {vref}
 rref vr0 vrf 10k
-vout vo 0 dc 2.5 ac 1 pwl(0 2.0 4u 2.0 4.01u 2.5)
+vout vo 0 dc 2.5 ac 1 pwl(0 2.0 4u 2.0 4.01u 2.5 10u 2.5 10.01u 2.6)
 eservo vo2 vo servo 0 1
 rout vo2 vout 1
 
@@ -105,10 +105,10 @@ echo pm20_deg = $&pm20
 echo fc45_khz = $&fc45_khz
 echo pm45_deg = $&pm45
 
-* Start-up and clamp recovery
+* Start-up and clamp recovery, with a last step to 2.6 V so the exit is always found
 echo regulator: transient start-up and step of vout
 alter rservo = 1m
-tran 2n 8u uic
+tran 2n 12u uic
 meas tran iclamp find i(vsense) at=3.9u
 meas tran ipeak max i(vsense) from=0 to=3.9u
 let thr = 0.9*iclamp
@@ -117,9 +117,13 @@ meas tran tleave when i(vsense)=$&thr fall=1 from=4u
 let ierr_clamp_ua = iclamp*1e6
 let ierr_peak_ua = ipeak*1e6
 let start_us = tclamp*1e6
-let leave_ns = (tleave-4u)*1e9
 echo ierr_clamp_ua = $&ierr_clamp_ua
 echo ierr_peak_ua = $&ierr_peak_ua
 echo start_us = $&start_us
-echo leave_ns = $&leave_ns
+let leave_ns = (tleave-4u)*1e9
+if leave_ns < 6000
+  echo leave_ns = $&leave_ns
+else
+  echo regulator: ierr still clamped 6 us after the step
+end
 .endc

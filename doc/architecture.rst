@@ -1,0 +1,99 @@
+Architecture
+============
+
+Aurlock is a single-branch voltage doubler. One 300 pF flying capacitor (CF) and a 1 nF output capacitor (COUT),
+both cap_cmim, sit outside the core. Every core device is sg13_hv, because CF's top plate reaches twice VIN.
+
+Operation
+---------
+
+The pump runs in two non-overlapping phases of the 20 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clock
+     - Switches on
+     - Action
+   * - A, charge
+     - CLK low, CKA high
+     - MN (CFB to VSS), MC (VIN to CFT)
+     - CF charges to about VIN
+   * - B, transfer
+     - CLK high, CKB high
+     - MP (VIN to CFB), MO (CFT to VOUT)
+     - CF's bottom plate is lifted and CF tops up COUT
+
+Regulation acts on MP alone, in current mode. The error amplifier compares the divided output with VREF, and the
+V-to-I converter turns its output into the error current IERR. The P-channel driver sets MP's on-level
+VON = VIN - IERR R1 - VSG(replica), where R1 (rppd) and a diode-connected 1/100 replica of MP carry IERR, so MP
+mirrors IERR in phase B (A novel charge pump drive circuit for power MOSFETs, section 3.1). MN, MC and MO are
+driven fully on and off.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Function
+   * - bias
+     - VIN VSS IBIAS IEA ILAT IBUF IADL
+     - NMOS master for the bench's 10 uA, PMOS sources of 10, 4, 10 and 5 uA into the tails
+   * - fbdiv
+     - VOUT FB VSS
+     - rhigh divider, FB = 0.48 VOUT, feed-forward capacitor across the upper leg
+   * - ea
+     - VIN VSS VREF FB EAO IEA
+     - two-stage Miller amplifier, NMOS input pair, output clamped to the V-to-I's range
+   * - vi
+     - VIN VSS EAO IERR
+     - PMOS follower with rppd to VIN and one NMOS mirror, IERR limited near 1.3 times full load
+   * - pdrv
+     - VIN VSS VOUT CKB IERR PG MPON ILAT IBUF IADL
+     - on-level generator, latch with its anti-deadlock block, output stage, MP's state MPON
+   * - antidl
+     - VIN VSS CKB DISL DISR IADL
+     - edge detector on CKB and pulse-gated mirrors into the latch's discharge nodes
+   * - ndrv
+     - VIN VSS CKA NG
+     - tapered inverter chain
+   * - clkgen
+     - VIN VSS VOUT CLK MPON NG GC GO CKA CKB
+     - input buffer and break-before-make from MPON, NG, GC and GO
+   * - lsout
+     - VIN VOUT VSS CKA CKB GC GO
+     - two level shifters into the VOUT domain and their buffers for MC and MO
+   * - switches
+     - VIN VSS CFB CFT VOUT PG NG GC GO
+     - MP, MN, MC and MO, the wells of MC and MO on selectors of their higher terminal
+
+The top cell aurlock (VIN VSS VOUT CFT CFB CLK VREF IBIAS) only wires these cells.
+
+P-channel driver
+----------------
+
+The driver has three parts. The on-level generator holds VON with a sinking buffer and a reservoir capacitor
+while PG dumps MP's gate charge onto it each cycle. The latch is cross-coupled, with diode-connected PMOS loads
+as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN with a
+PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
+
+The NMOS switch's gate is driven from a buffer supplied by the higher of VIN and VOUT, through a two-PMOS selector
+inside the driver, so the switch has about 2 V of gate drive whatever MP's on-level. With VIN on its gate the
+switch would see only MP's own source-gate voltage and stay off at light load. The pull-up stays in the VIN
+domain. MPON is taken from the switch gate's state through a VIN-domain buffer.
+
+At 20 MHz a 4 uA tail cannot flip the latch on every edge. On each edge of CKB the anti-deadlock block mirrors
+a pulse of about 2 ns and 20 times its 5 uA reference into the discharge node that must fall. The pulse never
+enters the on-level path.
+
+Clock phases
+------------
+
+Phase B (CKB) starts only after MN is off (NG low) and MC is off (GC high). Phase A (CKA) starts only after MP is
+off (MPON low) and MO is off (GO high). GC and GO swing in the VOUT domain and are read by VIN-supplied gates.
+Until VOUT has precharged through MC and MO, a VOUT detector in clkgen bypasses the GC and GO terms, so start-up
+cannot hang on an empty VOUT domain.

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They
+worked cases by hand at the worst corner and reported the faults below, each with its failing case. A second
+reading of the plan added R11 to R13. The fixes are in the circuits, and the last column names the row of the
+sign-off configuration that covers each case. Where that row is still pending, its value and reason are in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold at 1 mA. A PMOS follower pull-down leaves PG one threshold above VSS, so MP's source-gate
+       voltage stays near its own threshold and the output stays near its precharge level.
+     - pump fails
+     - On-level node VON set by R1 and a diode-connected 1/100 replica of MP carrying IERR, held by a sinking
+       buffer and a reservoir capacitor. An NMOS switch connects PG to VON.
+     - ``driver_full_drive`` (pdrv.vsg_full at ss_cold), ``regulates``, ``vout_low``
+   * - R2
+     - tt at no load. A pull-up gated from the clamped latch node has only MP's own on-voltage as drive, and PG
+       rises in tens of nanoseconds or not at all.
+     - gate edges fail
+     - Pull-up and on-level switch are driven rail to rail by buffers of the latch state.
+     - ``pgate_rise`` and ``pgate_fall`` at 0, 0.5 and 1 mA
+   * - R3
+     - Load step from 0.1 mA. With MP's current quadratic in the error current the crossover falls to 0.7 MHz at
+       light load and the droop reaches 8 %.
+     - step fails
+     - MP mirrors IERR 1:100 in phase B, so the loop gain hardly moves with load.
+     - ``step_deviation``, ``loop_phase_margin`` at 0.1 and 1 mA
+   * - R4
+     - tt at no load. Gate drive of MC and MO from VOUT and the back-charge of CFB's node add up to about 500 uA.
+     - margin
+     - Budget of 520 uA against the 600 uA limit.
+     - ``iq_noload``
+   * - R5
+     - ff_hot at zero error current. A clamp matched to MP cannot keep MP under 5 uA and still reach 20 Ohm at
+       ss_cold.
+     - one corner fails
+     - With the replica carrying IERR, MP is off at zero IERR. The floor budget is 50 uA at ff_hot.
+     - ``driver_floor`` (pdrv.ifloor_ua at ff_hot), ``vout_high`` at no load
+   * - R6
+     - Start-up, phase A. A well tied to CFT is forward biased by up to 1.15 V against VIN when CFB is grounded.
+     - latch-up risk
+     - The n-wells of MC and MO each sit on a two-PMOS selector of the higher of their two terminals.
+     - ``well_forward`` (startup.vwell_fwd)
+   * - R7
+     - ff_hot start-up at no load. A saturated amplifier drives IERR to twice its range and VOUT overshoots to
+       about 3.25 V.
+     - overstress
+     - The amplifier's output and IERR are clamped near 1.3 times the full-load value.
+     - ``startup_peak``, ``device_voltage``, ``regulates`` at ff_hot
+   * - R8
+     - tt at 0.1 mA with a 100 kHz supply tone. A V-to-I referred to VSS turns an amplifier output that follows
+       VIN into error current.
+     - rejection fails
+     - The V-to-I is a PMOS follower with its resistor to VIN and one NMOS mirror.
+     - ``supply_rejection`` at 0.1 and 1 mA
+   * - R9
+     - tt at no load. A pulse added to the clamped branch pulls the on-level down for the whole phase.
+     - regulation fails
+     - The anti-deadlock pulse enters only the latch's two discharge nodes.
+     - ``vout_high`` at no load, ``driver_on_level``
+   * - R10
+     - ff_hot at 1 mA. PG swings only between 1.19 and 1.65 V, so a sense inverter on PG never trips and MN
+       overlaps MP's turn-off.
+     - efficiency margin
+     - Break-before-make takes MP's state from the driver's full-swing signal MPON.
+     - ``efficiency``, ``dead_mp_mn``, ``dead_mn_mp``
+   * - R11
+     - Light load. With VIN on the gate of the NMOS that connects PG to VON, its drive is only MP's own
+       source-gate voltage plus body effect, so it stays off and PG creeps down through the phase.
+     - gate fall fails
+     - The switch gate is driven by a buffer supplied from the higher of VIN and VOUT, through a two-PMOS
+       selector in the driver. The pull-up stays in the VIN domain, with break-before-make between the two.
+     - ``pgate_fall`` at no load, ``driver_on_level``
+   * - R12
+     - Phase edges. Nothing orders MO's turn-off against MN's turn-on or MC's turn-off against MP's turn-on,
+       so VOUT can discharge through MO and MN, or connect to VIN through MC and MO.
+     - output error and efficiency
+     - The clock generator also waits for GC before phase B and for GO before phase A, sensed from the VOUT
+       domain. A VOUT detector bypasses these terms until VOUT has precharged, so start-up cannot hang.
+     - ``dead_mo_mn``, ``dead_mc_mp``, ``missed_startup``
+   * - R13
+     - A latch that flips late still lets PG dip below VIN - 0.25 V and return, so a cycle in which MP never
+       conducts passes the count.
+     - the count misses faults
+     - A cycle also counts as missed unless PG comes within 0.1 V of VON 10 ns after CKB rises and stays there
+       until CKB falls. Both the start-up and the driver benches count it.
+     - ``driver_on_level``, ``missed_startup``, ``missed_mismatch``
+
+Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
+ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given
+in the README.
