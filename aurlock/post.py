@@ -59,14 +59,15 @@ def dcload(folder):
     show("pg_rise_ns", rise * 1e9)
     show("pg_fall_ns", fall * 1e9)
 
-    # Dead times, each per period: MP off to MN on, MN off to MP on, MO off to MN on, MC off to MP on
+    # Dead times, each per period, with a switch taken as on beyond 0.6 V of gate drive
     vin, vout = float(np.median(data["vin"])), float(np.median(data["vout"]))
     half = period / 2
+    drive = 0.6
     pairs = {
-        "dead_pn_ns": ("mpon", vin / 2, False, "ng", vin / 2, True, start),
-        "dead_np_ns": ("ng", vin / 2, False, "mpon", vin / 2, True, start - half),
-        "dead_on_ns": ("go", vout / 2, True, "ng", vin / 2, True, start),
-        "dead_cp_ns": ("gc", vout / 2, True, "mpon", vin / 2, True, start - half),
+        "dead_pn_ns": ("pg", vin - drive, True, "ng", drive, True, start),
+        "dead_np_ns": ("ng", drive, False, "pg", vin - drive, False, start - half),
+        "dead_on_ns": ("go", vout - drive, True, "ng", drive, True, start),
+        "dead_cp_ns": ("gc", vin - drive, True, "pg", vin - drive, False, start - half),
     }
     for name, (off, off_level, off_rising, on, on_level, on_rising, first) in pairs.items():
         value = wave.dead_times(time, data[off], off_level, off_rising, data[on], on_level, on_rising,

@@ -94,3 +94,46 @@ def test_garbled_wave_fails(tmp_path):
     shutil.copy(CASES / "garbled_wave.dat", tmp_path / "wave.dat")
     (tmp_path / "times.txt").write_text("8e-6 1e5 2\n")
     assert post.main(["psrr", str(tmp_path)]) == 1
+
+
+def ramp_between(time, edges, low, high, width=1e-9):
+    """A logic wave that rises at each (rise, fall) pair in edges over width, in volts from low to high."""
+    values = np.full_like(time, low)
+    for rise, fall in edges:
+        up = np.clip((time - rise) / width, 0, 1)
+        down = np.clip((time - fall) / width, 0, 1)
+        values += (high - low) * (up - down)
+    return values
+
+
+def test_dcload_dead_times_and_edges(tmp_path, capsys):
+    print("dcload: known dead times of 2.2, 2.8, 4.3 and 3.5 ns and PG edges of 0.8 and 1.6 ns")
+    period, vin, vout, cycles = 50e-9, 1.5, 2.5, 6
+    time = np.arange(0, cycles * period + 0.005e-9, 0.01e-9)
+    starts = [k * period for k in range(cycles)]
+    # PG low (MP on) from 8 ns to 30 ns; 1 ns and 2 ns ramps between VIN and 0.3 V
+    pg = np.full_like(time, vin)
+    for begin in starts:
+        fall = np.clip((time - begin - 8e-9) / 1e-9, 0, 1)
+        rise = np.clip((time - begin - 30e-9) / 2e-9, 0, 1)
+        pg -= (vin - 0.3) * (fall - rise)
+    # NG high (MN on) from 33.2 ns to 5.4 ns of the next period
+    ng = ramp_between(time, [(b - period + 33.2e-9, b + 5.4e-9) for b in starts]
+                      + [(starts[-1] + 33.2e-9, starts[-1] + period + 5.4e-9)], 0, vin, 0.5e-9)
+    # GO low (MO on) from 6 ns to 29 ns, GC high (MC off) from 5 ns to 31 ns
+    go = vout - ramp_between(time, [(b + 6e-9, b + 29e-9) for b in starts], 0, vout, 0.1e-9)
+    gc = ramp_between(time, [(b + 5e-9, b + 31e-9) for b in starts], 0, vout, 0.1e-9)
+    write_wave(tmp_path, time, np.full_like(time, vin), np.full_like(time, vout), pg, np.zeros_like(time), ng,
+               gc, go)
+    (tmp_path / "times.txt").write_text(f"{2 * period} {period} 3\n")
+    assert post.main(["dcload", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["pg_fall_ns"] == pytest.approx(0.8, abs=0.05)
+    assert found["pg_rise_ns"] == pytest.approx(1.6, abs=0.05)
+    # MP off when PG passes 0.9 V rising (30 + 2 * 0.6 / 1.2 = 31 ns), MN on when NG passes 0.6 V
+    assert found["dead_pn_ns"] == pytest.approx(33.2 + 0.2 - 31.0, abs=0.05)
+    # MN off when NG falls through 0.6 V (5.4 + 0.3 ns), MP on when PG falls through 0.9 V (8.5 ns)
+    assert found["dead_np_ns"] == pytest.approx(8.5 - 5.7, abs=0.05)
+    # MO off when GO passes 1.9 V rising (29.076 ns), MC off when GC passes 0.9 V rising (5.036 ns)
+    assert found["dead_on_ns"] == pytest.approx(33.4 - 29.076, abs=0.05)
+    assert found["dead_cp_ns"] == pytest.approx(8.5 - 5.036, abs=0.05)
