@@ -55,7 +55,7 @@ def dcload(folder):
     start, period, count = read_times(folder, 3)
     count = int(round(count))
     time = data["time"]
-    rise, fall = wave.edge_times(time, data["pg"], start, period, count)
+    rise, fall = wave.edge_times(time, data["pg"], start, period, count, top=data["vin"])
     show("pg_rise_ns", rise * 1e9)
     show("pg_fall_ns", fall * 1e9)
 

@@ -150,11 +150,12 @@ def flip_delay(time, gate, supply, level, request, start, period, count):
     return max(delays)
 
 
-def edge_times(time, values, start, period, count):
+def edge_times(time, values, start, period, count, top=None):
     """Worst 10 to 90 % rise and fall times (s) over count periods from start.
 
-    Each period is judged between its own lowest and highest value, so a regulated on-level that moves from
-    cycle to cycle is followed.
+    Each period is judged between its own lowest value and its highest, so a regulated on-level that moves from
+    cycle to cycle is followed.  Where top is given (the supply that the wave is pulled up to), its median in the
+    period is the high level instead, so that a kick above the supply does not count as swing.
     """
     _window(time, start, start + count * period)
     rises, falls = [], []
@@ -162,6 +163,8 @@ def edge_times(time, values, start, period, count):
         inside = (time >= start + k * period) & (time <= start + (k + 1) * period)
         cut_time, cut = time[inside], values[inside]
         low, high = float(np.min(cut)), float(np.max(cut))
+        if top is not None:
+            high = float(np.median(top[inside]))
         if high - low <= 0:
             raise WaveError(f"period {k} has no swing")
         ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)

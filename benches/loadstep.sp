@@ -5,9 +5,9 @@
 vsup vsup 0 pwl(0 0 1u {vdd})
 
 * Load eased in after start-up, then 0.1 to 1 mA and back with 10 ns edges
-.param tfirst=8u
-.param tsecond=12u
-.param tafter=4u
+.param tfirst=6u
+.param tsecond=9.5u
+.param tafter=3.5u
 iload vout 0 pwl(0 0 1u 0 3u 0.1m {tfirst} 0.1m {tfirst+10n} 1m {tsecond} 1m {tsecond+10n} 0.1m)
 
 .param tstop={tsecond + tafter}

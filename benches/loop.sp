@@ -29,9 +29,11 @@ vj4 j3 j4 sin(0 1.5m {4*fbase})
 vj6 j4 j6 sin(0 1.5m {6*fbase})
 vj8 j6 j8 sin(0 1.5m {8*fbase})
 vj12 j8 j12 sin(0 1.5m {12*fbase})
-vj16 j12 vsns sin(0 1.5m {16*fbase})
+vj16 j12 j16 sin(0 1.5m {16*fbase})
+vj24 j16 j24 sin(0 1.5m {24*fbase})
+vj32 j24 vsns sin(0 1.5m {32*fbase})
 
-.param tsettle=8u
+.param tsettle=7u
 .param tstop={tsettle + 1/fbase}
 .csparam tstart={tsettle}
 .csparam f0={fbase}
@@ -44,6 +46,6 @@ run
 
 * Waveforms for the loop gain
 wrdata wave.dat v(vout) v(vsns)
-echo $&tstart $&f0 1 2 3 4 6 8 12 16 > times.txt
+echo $&tstart $&f0 1 2 3 4 6 8 12 16 24 32 > times.txt
 .endc
 .end

@@ -10,7 +10,7 @@ vld vout vl 0
 bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 
 .param ftone=100k
-.param tsettle=8u
+.param tsettle=6u
 .param periods=2
 .param tstop={tsettle + periods/ftone}
 .csparam tstart={tsettle}

@@ -22,8 +22,9 @@ XM4 x mir VIN VIN sg13_hv_pmos w=40u l=1u ng=4
 XM6 EAO x VIN VIN sg13_hv_pmos w=32u l=0.4u ng=4
 
 * Miller cap and nulling resistor, zero near 0.3 MHz
-XRZ x xz VSS rppd w=1u l=390u
-XCC xz EAO cap_cmim w=63u l=63u
+* Rz sets the gain above the zero, so the loop crosses near 1.3 MHz at 0.1 mA and 2.6 MHz at 1 mA.
+XRZ x xz VSS rppd w=1u l=260u
+XCC xz EAO cap_cmim w=109u l=109u
 
 * V-to-I replica at 1/12 scale, its gate sits where IERR reaches 60 uA
 XRK1 VIN k1 VSS rppd w=2u l=38u

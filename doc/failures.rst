@@ -24,3 +24,65 @@ Operating point of the regulator bench
    Holding the amplifier's operating point by setting VOUT to the balance value of a sweep railed the amplifier,
    because the transfer is about 0.4 A/V there. The regulator bench now holds IERR at 30 uA with a slow servo on
    its VOUT source.
+
+P-channel driver
+----------------
+
+Anti-deadlock pulses too wide
+   The first pulses were about 9 ns wide, because the delay inverters had L = 2 um. The delay chain now uses
+   L = 1 um stages, with a fast complement for the falling-edge gate, and gives about 2.5 ns at tt.
+
+Slow turn-off of MP
+   MP took about 9 ns to turn off, because the pull-up's NOR waited for MPON to come back through two
+   inverters. The NOR now takes the on-level switch's gate directly.
+
+Slow PG fall at tt
+   PG fell in 20 ns at tt, because VON was still recovering from the previous gate-charge dump with a 13 pF
+   reservoir and a 20 times sink. The reservoir is now 26 pF and the sink 40 times.
+
+Switch drive short at ss_cold
+   MP's source-gate voltage at full error current was 1.134 V at ss_cold with R1 of 9 um length. R1 is now
+   12 um long and gives 1.169 V.
+
+On-level switch dead at start-up
+   In the whole pump at tt the first start-up stalled with VOUT at 0.9 V and every cycle missed. The
+   on-level switch's gate buffer ran from a two-PMOS selector of VIN and VOUT. While VOUT was within a
+   threshold of VIN neither selector PMOS conducted, and the selector node sat one well diode below VIN, at
+   0.77 V. The switch then had 0.4 V of gate drive, PG fell only after CKB had fallen, and MP conducted in
+   phase A together with MN. The buffer now runs from VOUT directly, which gives the switch VOUT - VON of
+   drive, about 1 V during precharge and 2 V once the pump runs.
+
+Phases and switches
+-------------------
+
+Start-up stalled on floating wells in the bench
+   The on-resistance copies in the phases bench stopped with "timestep too small" because their rails
+   stepped from zero under a floating well. Those rails now ramp with VIN and are read at the end of the
+   transient.
+
+Start-up stuck at 0.78 V at ss_cold
+   The first VOUT detector, a VIN inverter reading VOUT, tripped near VIN - |Vtp|, about 0.74 V. GC and GO were
+   then released with 0.78 V of swing, too little to turn MC and MO on hard. The detector now trips 0.13 to
+   0.23 V below VIN at every corner, and lsout and clkgen share its design.
+
+Precharge did not hold GC low
+   The level shifter's opposite NMOS still pulled down while CKA was low. The shifter inputs are now NOR gates
+   with the precharge signal.
+
+Well forward bias of 0.58 V
+   The cross-coupled well selectors of MC and MO lag a fast CFT edge by about a threshold. Small switches gated
+   by GC and GO now tie each well to the right terminal in each phase.
+
+Whole pump
+----------
+
+Gate edges read against overshoot
+   The first dcload runs gave no PG edge at all. PG kicks above VIN when the pull-up turns off, and the edge
+   measurement took 10 and 90 % of each period's own peak, which the rising edge never reached. The high level
+   is now the supply's median over the period.
+
+Loop crossing near 5 MHz
+   The first loop-gain run at tt and 1 mA still had a gain of 1.2 at 4 MHz and 27 degrees of phase margin
+   there. The amplifier's nulling resistor sets the gain above the compensation zero, and it was three times
+   too large for the pump's own gain. Rz is now a third and the Miller capacitor three times larger, so the
+   zero stays near 0.3 MHz.

@@ -198,3 +198,13 @@ def test_read_wrdata_rejects_missing_and_garbled_files(tmp_path):
     good.write_text("".join(f"{k}e-9 nan {k}e-9 0.3\n" for k in range(5)))
     with pytest.raises(wave.WaveError):
         wave.read_wrdata(good, ["vin", "pg"])
+
+
+def test_edge_times_ignore_a_kick_above_the_supply():
+    print("edges: a 0.1 V kick above a 1 V supply leaves the 2 ns rise at 2 ns")
+    time = np.arange(0, 2 * PERIOD + 0.005e-9, 0.01e-9)
+    values = trapezoid(time, 2.5e-9, 2.5e-9)
+    values[(time % PERIOD > 2e-9) & (time % PERIOD < 4e-9)] = 1.1
+    rise, fall = wave.edge_times(time, values, 0, PERIOD, 2, top=np.ones_like(time))
+    assert rise == pytest.approx(2e-9, rel=0.02)
+    assert fall == pytest.approx(2e-9, rel=0.02)
