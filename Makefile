@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := startup dcload psrr loadstep loop pdrv
 
-.PHONY: all tables test signoff $(BENCHES) blocks clean
+.PHONY: all tables test signoff $(BENCHES) blocks nopulse clean
 
 all: startup
 
@@ -23,7 +23,6 @@ $(BENCHES):
 # Block benches with plain ngspice
 blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/regulator.sp --corner $(CORNER)
-	$(PYTHON) tools/runbench.py benches/blocks/driver.sp --corner $(CORNER)
 	$(PYTHON) tools/runbench.py benches/blocks/phases.sp --corner $(CORNER)
 
 # Project tests, then every sign-off configuration
@@ -39,3 +38,11 @@ signoff:
 
 clean:
 	rm -rf build/runs build/signoff
+
+# The P-channel driver bench with the anti-deadlock pulse disconnected, on a patched copy
+nopulse:
+	rm -rf build/nopulse && mkdir -p build/nopulse
+	cp -r cells benches build/nopulse/
+	cd build/nopulse && patch -p1 -s < ../../tests/faults/no_antideadlock.patch
+	$(PYTHON) tools/runbench.py build/nopulse/benches/pdrv.sp --corner $(CORNER) --out build/runs/nopulse_$(CORNER)
+	$(PYTHON) -m aurlock.post pdrv build/runs/nopulse_$(CORNER)

@@ -4,11 +4,11 @@
 * Supply ramped from zero in 1 us
 vsup vsup 0 pwl(0 0 1u {vdd})
 
-* Load eased in after start-up, then 0.1 to 1 mA and back with 10 ns edges
+* Load eased in after start-up, then 0.1 mA to the corner's full load (1 mA) and back with 10 ns edges
 .param tfirst=6u
 .param tsecond=9.5u
 .param tafter=3.5u
-iload vout 0 pwl(0 0 1u 0 3u 0.1m {tfirst} 0.1m {tfirst+10n} 1m {tsecond} 1m {tsecond+10n} 0.1m)
+iload vout 0 pwl(0 0 1u 0 3u 0.1m {tfirst} 0.1m {tfirst+10n} {iload} {tsecond} {iload} {tsecond+10n} 0.1m)
 
 .param tstop={tsecond + tafter}
 .csparam tstart={1u}

@@ -17,9 +17,10 @@ rbs ibias 0 10meg
 vck ck 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 rck ck clk 500
 
-* Output held at 2.5 V through 10 Ohm
+* Output held at 2.5 V through 10 Ohm, with the corner's load
 vvo vo 0 2.5
 rvo vo vout 10
+ild vout 0 {iload}
 
 * Error current: zero for 10 cycles, ramped to 60 uA over 200 cycles, held for 10
 .param tzero={1u + 10/fclk}

@@ -22,18 +22,18 @@ XCPd3 late_n VSS cparasitic c=5f
 XMref IADL IADL VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XCref IADL VSS cap_cmim w=12u l=12u
 
-* Rising edge pulls DISR, 20 x reference while CKB is high and its late copy still low
-XMmr mr IADL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
-XMsr1 sr CKB mr VSS sg13_hv_nmos w=10u l=0.45u ng=2
-XMsr2 DISR late_n sr VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* Rising edge pulls DISR, 40 x reference (200 uA) while CKB is high and its late copy still low
+XMmr mr IADL VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
+XMsr1 sr CKB mr VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMsr2 DISR late_n sr VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
-* Falling edge pulls DISL while CKB is low and its late copy still high
-XMml ml IADL VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
-XMsl1 sl ckbn ml VSS sg13_hv_nmos w=10u l=0.45u ng=2
-XMsl2 DISL late_p sl VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* Falling edge pulls DISL the same way while CKB is low and its late copy still high
+XMml ml IADL VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
+XMsl1 sl ckbn ml VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMsl2 DISL late_p sl VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
-* Wire loads
+* Wire loads, block placed beside the latch
 XCPiref IADL VSS cparasitic c=20f
-XCPdisl DISL VSS cparasitic c=10f
-XCPdisr DISR VSS cparasitic c=10f
+XCPdisl DISL VSS cparasitic c=5f
+XCPdisr DISR VSS cparasitic c=5f
 .ends antidl

@@ -31,73 +31,101 @@ XMckn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMckp ckbn CKB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * Latch, 4 uA tail
+* The cross pair is about eight times the diodes, so the released node recovers quickly
+* once the pulse has pulled the other one down. It then holds about 30 uA against the
+* 4 uA tail, so the latch cannot flip without the pulse.
 XMinl disl ckbn tail VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMinr disr CKB tail VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMcll disl disl VIN VIN sg13_hv_pmos w=1u l=1u ng=1
 XMclr disr disr VIN VIN sg13_hv_pmos w=1u l=1u ng=1
-XMxl disl disr VIN VIN sg13_hv_pmos w=1u l=1u ng=1
-XMxr disr disl VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMxl disl disr VIN VIN sg13_hv_pmos w=3u l=0.4u ng=1
+XMxr disr disl VIN VIN sg13_hv_pmos w=3u l=0.4u ng=1
 xadl VIN VSS CKB disl disr IADL antidl
 
-* Latch to full swing
-XMol lsa disl VIN VIN sg13_hv_pmos w=2u l=1u ng=1
-XMna lsa lsa VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XMor st disr VIN VIN sg13_hv_pmos w=2u l=1u ng=1
-XMnb st lsa VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XMs1n stn st VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMs1p stn st VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMs2n ston stn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMs2p ston stn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* Latch readout, small gates on the latch node then 12 um for the pull-up NAND
+* The low latch node sits one diode drop below VIN, under the inverter's trip point.
+XMrdn req disr VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMrdp req disr VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMrqn reqn req VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMrqp reqn req VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
 
-* Pull-up gate, on only after the switch is off
-* The switch gate drives the NOR directly, its 2.5 V level simply keeps the PMOS off.
-XMr1n puor ston VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMr2n puor swg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMr1p puor1 ston VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMr2p puor swg puor1 VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMpgn pug puor VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMpgp pug puor VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+* Switch clear from the falling DISL, tapered 1:3:9 into XMswr
+* This path reads the node that the pulse pulls down, so the switch starts to turn off
+* before DISR has recovered.
+XMc1n rel disl VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMc1p rel disl VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMc2n reln rel VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMc2p reln rel VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMc3n clr reln VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMc3p clr reln VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
 
-* Switch request, on only after the pull-up is off
-XMa1n swn ston nand1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMa2n nand1 pug VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMa1p swn ston VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMa2p swn pug VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMrqn swin swn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMrqp swin swn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* Switch-off sense, 4:1 for a trip near 0.7 V
+XMson swoff swg VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMsop swoff swg VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 
-* Level shifter into the VOUT domain
-* The switch gate swings to VOUT, not to a VIN/VOUT selector: a selector has a dead zone while VOUT is
-* within a threshold of VIN, and its well diode then leaves the gate one junction below VIN at start-up.
-XMlsa lsn swin VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMlsb lsp swn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMlpa lsn lsp VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMlpb lsp lsn VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMh1n swgn lsp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMh1p swgn lsp VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
-XMh2n swg swgn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMh2p swg swgn VOUT VOUT sg13_hv_pmos w=4u l=0.4u ng=1
+* Pull-up gate, on only in phase A with the switch off, sized for 0.3 ns into XMpu
+XMpa1 pug reqn pugm VSS sg13_hv_nmos w=16u l=0.45u ng=2
+XMpa2 pugm swoff VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+XMpb1 pug reqn VIN VIN sg13_hv_pmos w=12u l=0.4u ng=2
+XMpb2 pug swoff VIN VIN sg13_hv_pmos w=6u l=0.4u ng=1
 
-* Switch state back into VIN logic
-XMf1n swfbn swg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMf1p swfbn swg VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMf2n MPON swfbn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMf2p MPON swfbn VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+* Switch gate latch in the VOUT domain
+* The swg node itself is one side of the level shifter. It is set only with the pull-up
+* gate high and DISL high, so the set stack is already off when XMswr starts to clear.
+* XMswr must beat XMswp by about 3 to 1, and XMswp charges the 40 um switch in 0.3 ns.
+XMsws1 swgb req swsm VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMsws2 swsm pug swsl VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMsws3 swsl disl VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+XMswb swgb swg VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
+XMswp swg swgb VOUT VOUT sg13_hv_pmos w=8u l=0.4u ng=2
+XMswr swg clr VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 
-* Output stage, 40 um each for PG edges under 2.5 ns into 1.4 pF
-XMpu PG pug VIN VIN sg13_hv_pmos w=40u l=0.4u ng=4
+* MP state for clkgen, minimum gates
+* MPON falls only once PG has passed the threshold of a small copy of MP, so that MN
+* cannot turn on while MP still conducts.
+XMdp pgl PG VIN VIN sg13_hv_pmos w=6u l=0.4u ng=1
+XMdn pgl PG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMhn pgh pgl VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMhp pgh pgl VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMm1n MPON pgh mpm VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMm2n mpm swoff VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMm1p MPON pgh VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMm2p MPON swoff VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+
+* VIN-domain copy of the switch gate, the same set and clear terms
+* During precharge VOUT is below VIN, so this copy carries the switch until the pump has started.
+XMva1 swvn req swv1 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMva2 swv1 pug swv2 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMva3 swv2 reln VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMvb1 swvn req VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMvb2 swvn pug VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMvb3 swvn reln VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMvon swv swvn VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMvop swv swvn VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
+
+* Output stage, pull-up 80 um for a 0.6 ns rise to mid-swing into 1.4 pF
+XMpu PG pug VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8
 XMsw PG swg von VSS sg13_hv_nmos w=40u l=0.45u ng=4
+XMsv PG swv von VSS sg13_hv_nmos w=40u l=0.45u ng=4
 
 * Wire loads
 XCPvon von VSS cparasitic c=50f
 XCPierr IERR VSS cparasitic c=20f
 XCPsink sinkg VSS cparasitic c=10f
-XCPdisl disl VSS cparasitic c=15f
-XCPdisr disr VSS cparasitic c=15f
-XCPst st VSS cparasitic c=5f
+XCPdisl disl VSS cparasitic c=10f
+XCPdisr disr VSS cparasitic c=10f
+XCPreq req VSS cparasitic c=5f
+XCPreqn reqn VSS cparasitic c=15f
+XCPrel rel VSS cparasitic c=5f
+XCPreln reln VSS cparasitic c=5f
+XCPclr clr VSS cparasitic c=15f
+XCPswoff swoff VSS cparasitic c=10f
 XCPpug pug VSS cparasitic c=20f
+XCPswgb swgb VSS cparasitic c=5f
 XCPswg swg VSS cparasitic c=20f
-XCPlsn lsn VSS cparasitic c=5f
-XCPlsp lsp VSS cparasitic c=5f
+XCPpgl pgl VSS cparasitic c=5f
+XCPpgh pgh VSS cparasitic c=5f
+XCPswvn swvn VSS cparasitic c=5f
+XCPswv swv VSS cparasitic c=15f
 XCPpg PG VSS cparasitic c=30f
 .ends pdrv

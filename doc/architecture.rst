@@ -76,19 +76,24 @@ The top cell aurlock (VIN VSS VOUT CFT CFB CLK VREF IBIAS) only wires these cell
 P-channel driver
 ----------------
 
-The driver has three parts. The on-level generator holds VON with a sinking buffer and a reservoir capacitor
-while PG dumps MP's gate charge onto it each cycle. The latch is cross-coupled, with diode-connected PMOS loads
-as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN with a
-PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
+The driver has three parts. The on-level generator holds VON with a sinking buffer and a 26 pF reservoir
+capacitor while PG dumps MP's gate charge onto it each cycle. The latch is cross-coupled, with diode-connected
+PMOS loads as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN
+with a PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
 
-The NMOS switch's gate is driven from a buffer supplied by the higher of VIN and VOUT, through a two-PMOS selector
-inside the driver, so the switch has about 2 V of gate drive whatever MP's on-level. With VIN on its gate the
-switch would see only MP's own source-gate voltage and stay off at light load. The pull-up stays in the VIN
-domain. MPON is taken from the switch gate's state through a VIN-domain buffer.
+The NMOS switch's gate swings from VSS to VOUT. It is one side of a ratioed level shifter into the VOUT domain,
+set from the latch state only while the pull-up is off and cleared from the latch node that the pulse pulls down.
+With VIN on its gate the switch would see only MP's own source-gate voltage and stay off at light load. During
+precharge, when VOUT is still below VIN, the gate reaches VOUT and the switch has about 1 V of drive, which is
+enough because the clamped error current then holds VON low. A selector of the higher of VIN and VOUT was tried
+first and stalled start-up (see the design failures). The pull-up stays in the VIN domain.
+
+MPON is high while MP is on. Its falling edge comes from a small copy of MP that senses PG, so MPON falls only
+once PG has passed MP's threshold and clkgen cannot turn MN on while MP still conducts.
 
 At 20 MHz a 4 uA tail cannot flip the latch on every edge. On each edge of CKB the anti-deadlock block mirrors
-a pulse of about 2 ns and 20 times its 5 uA reference into the discharge node that must fall. The pulse never
-enters the on-level path.
+a pulse of about 2 ns and 40 times its 5 uA reference (about 200 uA) into the discharge node that must fall.
+The pulse never enters the on-level path.
 
 Clock phases
 ------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They
 worked cases by hand at the worst corner and reported the faults below, each with its failing case. A second
-reading of the plan added R11 to R13. The fixes are in the circuits, and the last column names the row of the
+reading of the plan added R11 to R13, and a review of the changed driver and clock generator added R14 to R18. The fixes are in the circuits, and the last column names the row of the
 sign-off configuration that covers each case. Where that row is still pending, its value and reason are in
 ``signoff/pending``.
 
@@ -78,8 +78,8 @@ sign-off configuration that covers each case. Where that row is still pending, i
      - Light load. With VIN on the gate of the NMOS that connects PG to VON, its drive is only MP's own
        source-gate voltage plus body effect, so it stays off and PG creeps down through the phase.
      - gate fall fails
-     - The switch gate is driven by a buffer supplied from the higher of VIN and VOUT, through a two-PMOS
-       selector in the driver. The pull-up stays in the VIN domain, with break-before-make between the two.
+     - The switch gate swings to VOUT through a level shifter in the driver. The pull-up stays in the VIN
+       domain, with break-before-make between the two.
      - ``pgate_fall`` at no load, ``driver_on_level``
    * - R12
      - Phase edges. Nothing orders MO's turn-off against MN's turn-on or MC's turn-off against MP's turn-on,
@@ -95,6 +95,40 @@ sign-off configuration that covers each case. Where that row is still pending, i
      - A cycle also counts as missed unless PG comes within 0.1 V of VON 10 ns after CKB rises and stays there
        until CKB falls. Both the start-up and the driver benches count it.
      - ``driver_on_level``, ``missed_startup``, ``missed_mismatch``
+
+   * - R14
+     - Start-up. A two-PMOS selector of VIN and VOUT conducts through neither device while VOUT is within a
+       threshold of VIN, so the switch gate sits one well diode below VIN and the switch has about 0.4 V of
+       drive. Every cycle is missed.
+     - start-up fails
+     - Seen in the first start-up run at tt (VOUT stuck at 0.9 V). The selector was removed and the switch
+       gate's level shifter runs from VOUT.
+     - ``missed_startup``, ``regulates``
+   * - R15
+     - A VIN-level input on a buffer supplied from 2.5 V leaves its PMOS on.
+     - not a fault of the circuit
+     - The switch gate is one side of a cross-coupled level shifter with NMOS set and clear devices, so no
+       VIN-level signal drives a VOUT-domain PMOS.
+     - ``pgate_fall``, ``driver_on_level``
+   * - R16
+     - MPON taken from the switch gate reports MP off about 2 ns before PG has risen past MP's threshold, so
+       MN can turn on while MP conducts.
+     - shoot-through
+     - MPON's falling edge now comes from a small copy of MP that senses PG.
+     - ``dead_mp_mn``, ``efficiency``
+   * - R17
+     - GO is read by a VIN-supplied gate near VIN/2, while MO is off only near VOUT - |Vtp|, so MN can race
+       the rest of GO's rise.
+     - output error and efficiency
+     - No change yet. The dead time from GO passing VOUT - 0.6 V to NG passing 0.6 V is measured.
+     - ``dead_mo_mn``
+   * - R18
+     - The precharge bypass is released asynchronously, so a release just after CLK rises can give a runt CKB
+       pulse and a missed cycle, and a release that mismatch puts ahead of the sense gates can stop both
+       phases.
+     - start-up risk
+     - No change yet. The start-up bench counts every cycle after the ramp, by both tests.
+     - ``missed_startup``
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

@@ -84,5 +84,24 @@ Gate edges read against overshoot
 Loop crossing near 5 MHz
    The first loop-gain run at tt and 1 mA still had a gain of 1.2 at 4 MHz and 27 degrees of phase margin
    there. The amplifier's nulling resistor sets the gain above the compensation zero, and it was three times
-   too large for the pump's own gain. Rz is now a third and the Miller capacitor three times larger, so the
-   zero stays near 0.3 MHz.
+   too large for the pump's own gain. Rz is now two thirds of its first value and the Miller capacitor three
+   times larger. A run with Rz at a third crossed at only 0.72 MHz at 0.1 mA, too low for the load step.
+
+Faster driver
+-------------
+
+Slow latch readout
+   The readout took about 1.3 ns, because a PMOS-to-NMOS mirror converter with L = 1 um fought the latch node's
+   slow rise. An inverter on each falling latch node replaced it.
+
+Slow latch recovery
+   The released latch node took about 3 ns to recover, because the cross pair was 1 by 1 um into about 50 fF.
+   The cross pair is now 3 by 0.4 um and the pulse 40 times its reference.
+
+Set and clear fought
+   Both latch nodes are high after every edge until the latch recovers, so the two readouts could not simply be
+   swapped. The switch is now cleared from the falling DISL, and the set stack carries a series NMOS gated by
+   DISL so that it is off while the clear device pulls.
+
+MPON early
+   MPON fell 1.4 ns before PG had risen past MP's threshold. MPON now senses PG through a small copy of MP.

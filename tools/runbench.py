@@ -2,8 +2,8 @@
 """Run one bench deck at one corner with plain ngspice"""
 
 import argparse
+import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -36,7 +36,6 @@ def main():
     text = "\n".join(lines).replace("$ROOT", str(root))
 
     print(f"runbench: {bench.name} at {args.corner} in {folder}", flush=True)
-    start = time.process_time()
     try:
         output = spice.run(text, folder, "bench")
     except RuntimeError as error:
@@ -46,7 +45,8 @@ def main():
         words = line.split()
         if len(words) >= 3 and words[1] == "=" and not line.startswith(" "):
             print(line.strip())
-    print(f"runbench: done ({time.process_time() - start:.1f} s parent CPU; see {folder}/bench.log)")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"runbench: done, ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU; see {folder}/bench.log")
     return 0
 
 
