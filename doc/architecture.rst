@@ -84,8 +84,8 @@ with a PMOS and connects PG to VON with an NMOS switch, with break-before-make b
 The NMOS switch's gate swings from VSS to VOUT. It is one side of a ratioed level shifter into the VOUT domain,
 set from the latch state only while the pull-up is off and cleared from the latch node that the pulse pulls down.
 With VIN on its gate the switch would see only MP's own source-gate voltage and stay off at light load. During
-precharge, when VOUT is still below VIN, the gate reaches VOUT and the switch has about 1 V of drive, which is
-enough because the clamped error current then holds VON low. A selector of the higher of VIN and VOUT was tried
+precharge, when VOUT is still below VIN, that gate reaches only VOUT. A second switch in parallel, gated by a
+VIN-domain copy of the same set and clear terms, then carries PG to VON. A selector of the higher of VIN and VOUT was tried
 first and stalled start-up (see the design failures). The pull-up stays in the VIN domain.
 
 MPON is high while MP is on. Its falling edge comes from a small copy of MP that senses PG, so MPON falls only

@@ -105,3 +105,9 @@ Set and clear fought
 
 MPON early
    MPON fell 1.4 ns before PG had risen past MP's threshold. MPON now senses PG through a small copy of MP.
+
+Missed cycles at the end of the supply ramp
+   The first start-up runs at tt missed the first two or three cycles after the ramp by the on-level test. VOUT
+   was still precharging near 1 V, so the on-level switch, whose gate swings to VOUT, had about 0.7 V of drive
+   and PG reached VON only after CKB had fallen. A second on-level switch, gated by a VIN-domain copy of the same
+   set and clear terms, now carries PG during precharge, and the start-up run at tt misses no cycle.

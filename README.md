@@ -28,6 +28,19 @@ the rows that cover them are in doc/design_review.rst, and the failures met on t
 
 RESULTS_TABLE
 
+## CPU time
+
+Each sign-off run is one ngspice process on one core. The figures below are the CPU time of one run of each
+bench at tt, RUNTIME_SOURCE.
+
+CPU_TABLE
+
+The steady-state benches start the pump from zero and wait for it to settle before they measure. To keep the
+whole sign-off run near its 30-minute aim on 8 cores, the settling was shortened by count: dcload and psrr
+measure after 6 us (120 cycles), loop after 7 us, and the load step comes at 6 us and returns at 9.5 us. The
+counted windows themselves (200 cycles, 40 cycles, two tone periods, one 4 us loop window) are as defined in the
+architecture. WALL_TIME
+
 ## Set-up
 
 You need ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest, and
