@@ -6,9 +6,13 @@ PYTHON ?= python3
 
 BENCHES := startup dcload psrr loadstep loop pdrv
 
-.PHONY: all tables test signoff $(BENCHES) blocks nopulse clean
+.PHONY: all deps tables test signoff $(BENCHES) blocks nopulse clean
 
 all: startup
+
+# Python packages that the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # Sizing tables from ngspice sweeps
 tables: build/tables/gmid.csv
@@ -17,7 +21,7 @@ build/tables/gmid.csv: tools/tables.py aurlock/spice.py
 	$(PYTHON) tools/tables.py
 
 # One bench at one corner, with the sign-off models and netlists
-$(BENCHES):
+$(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at $(AT)
 
 # Block benches with plain ngspice
@@ -26,7 +30,7 @@ blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/phases.sp --corner $(CORNER)
 
 # Project tests, then every sign-off configuration
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

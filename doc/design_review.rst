@@ -127,8 +127,9 @@ sign-off configuration that covers each case. Where that row is still pending, i
        pulse and a missed cycle, and a release that mismatch puts ahead of the sense gates can stop both
        phases.
      - start-up risk
-     - No change yet. The start-up bench counts every cycle after the ramp, by both tests.
-     - ``missed_startup``
+     - Shown in the start-up run at tt with no load, where a CKB pulse of about 1.5 ns at the release counts
+       as one missed cycle. Not fixed yet. The release is to be taken through a latch enabled by CKA.
+     - ``missed_startup`` (pending)
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given
