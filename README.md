@@ -26,20 +26,64 @@ the rows that cover them are in doc/design_review.rst, and the failures met on t
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst point of each row, on schematic transistors, from one `signoff sim` of all six benches at every row's corners and samples on 2026-12-23. It was written by `tools/results.py` from that run's spec/table.md. Rows that are not met are listed with their reasons in `signoff/pending`. Stretch rows are printed and gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Output after start-up from zero, 1 mA load, typical corner (main function) | at least 2.425, at most 2.575 | 2.5001 | V | tt iload=0.001 | met on the schematic |
+| Output after start-up from zero, no load and 1 mA (main function, every corner) | at least 2.425, at most 2.575 | 2.5013 | V | ss_cold iload=0.001 | met on the schematic |
+| Lowest instantaneous output, ripple included, 0 to 1 mA | at least 2.425 |  | V |  | not measured |
+| Highest instantaneous output, ripple included, 0 to 1 mA | at most 2.575 |  | V |  | not measured |
+| Lowest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at least 2.425 | 2.4756 | V | tt iload=0.001 sample 8 | met on the schematic |
+| Highest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at most 2.575 | 2.5303 | V | tt iload=0.001 sample 1 | met on the schematic |
+| Missed P-switch cycles in 200 at 20 MHz after start-up from zero | at most 0 | 1 | cycles | tt iload=0 | missed on the schematic |
+| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, 20 mismatch samples, slow corner | at most 0 | 0 | cycles | ss_cold sample 1 | met on the schematic |
+| Missed P-switch cycles in 200 at 40 MHz after start-up from zero (stretch) | at most 0 | 51 | cycles | ss_cold fclk=40000000.0 iload=0.001 | missed on the schematic (stretch) |
+| P-switch gate rise time, 10 to 90 % of its swing | at most 4 |  | ns |  | not measured |
+| P-switch gate fall time, 10 to 90 % of its swing | at most 4 |  | ns |  | not measured |
+| Rejection of a 20 mV, 100 kHz tone on the supply pin at the output (schematic transistors suffice) | at least 20 | 8.7791 | dB | ss_cold iload=0.001 | missed on the schematic |
+| Rejection of a 20 mV, 100 kHz supply tone of 26 dB (stretch) | at least 26 | 8.7791 | dB | ss_cold iload=0.001 | missed on the schematic (stretch) |
+| Cycle-averaged output deviation for a 0.1 to 1 mA load step and back, 10 ns edges, worst edge | at most 5 | 5.0093 | % | ff_hot | missed on the schematic |
+| Settling to 1 % after a 0.1 to 1 mA load step and back, worst edge | at most 3 | 1.25 | us | ff_hot | met on the schematic |
+| Efficiency at 1 mA, counting all power from the supply, bias and clock sources | at least 50 | 58.466 | % | ff_hot iload=0.001 | met on the schematic |
+| No-load supply current, including bias, clock and gate drive, from a transient | at most 600 | 521 | uA | tt iload=0 | met on the schematic |
+| Phase margin of the regulation loop, from a transient loop-gain injection | at least 45 | 38.188 | deg | ff_hot iload=0.001 | missed on the schematic |
+| Largest node span in the core during start-up, an upper bound on the voltage across any core device | at most 3.3 | 3.4755 | V | ff_hot iload=0 | missed on the schematic |
+| Largest forward bias of a switch well or MN's drain junction during start-up | at most 0.4 | 0.44524 | V | ss_cold iload=0 | missed on the schematic |
+| Output peak during start-up from zero | at most 2.9 | 3.0784 | V | ff_hot iload=0 | missed on the schematic |
+| MP's source-gate voltage in phase B at full error current, slow corner | at least 1.15 | 1.2585 | V | ss_cold | met on the schematic |
+| MP's phase-B current at zero error current, fast corner | at most 50 | 39.629 | uA | ff_hot | met on the schematic |
+| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, nominal devices | at most 0 | 0 | cycles | tt | met on the schematic |
+| Cycles in 200 in which PG does not reach VON within 10 ns of CKB rising and hold it until CKB falls | at most 0 | 0 | cycles | tt | met on the schematic |
+| Dead time from MP off to MN on | at least 1, at most 3 |  | ns |  | not measured |
+| Dead time from MN off to MP on | at least 1, at most 3 |  | ns |  | not measured |
+| Dead time from MO off to MN on | at least 0 |  | ns |  | not measured |
+| Dead time from MC off to MP on | at least 0 |  | ns |  | not measured |
 
 ## CPU time
 
 Each sign-off run is one ngspice process on one core. The figures below are the CPU time of one run of each
-bench at tt, RUNTIME_SOURCE.
+bench at tt, read off the ngspice processes every 20 s during the sweep above, while eight runs shared the 8 cores.
 
-CPU_TABLE
+| Bench | Simulated time | CPU time at tt |
+|---|---|---|
+| startup | 11 us (1 us ramp, 200 cycles) | 667 s |
+| dcload | 8 us | 496 s |
+| psrr | 26 us | 1399 s |
+| loadstep | 13 us | 631 s |
+| loop | 11 us | 607 s |
+| pdrv | 11.5 us | 531 s |
 
 The steady-state benches start the pump from zero and wait for it to settle before they measure. To keep the
 whole sign-off run near its 30-minute aim on 8 cores, the settling was shortened by count: dcload and psrr
 measure after 6 us (120 cycles), loop after 7 us, and the load step comes at 6 us and returns at 9.5 us. The
 counted windows themselves (200 cycles, 40 cycles, two tone periods, one 4 us loop window) are as defined in the
-architecture. WALL_TIME
+architecture.
+
+The sweep of every row point (69 runs, the fault not included) took about 95 minutes of wall time on 8 cores,
+so a whole sign-off run with the anti-deadlock fault takes about 100 minutes. That is three times the 30-minute aim.
+A pump cycle costs about 2.4 s of CPU, three times the 0.8 s that the plan assumed, and the mismatch runs of
+dcload (10) and pdrv (20) and the six psrr runs of 26 us take most of it.
 
 ## Set-up
 
