@@ -120,7 +120,8 @@ sign-off configuration that covers each case. Where that row is still pending, i
      - GO is read by a VIN-supplied gate near VIN/2, while MO is off only near VOUT - |Vtp|, so MN can race
        the rest of GO's rise.
      - output error and efficiency
-     - No change yet. The dead time from GO passing VOUT - 0.6 V to NG passing 0.6 V is measured.
+     - No change. The dead time from GO passing VOUT - 0.6 V to NG passing 0.6 V is measured, and it is
+       2.42 ns or more at every point of the sweep that gave a figure.
      - ``dead_mo_mn``
    * - R18
      - The precharge bypass is released asynchronously, so a release just after CLK rises can give a runt CKB

@@ -60,6 +60,9 @@ The table gives the worst point of each row, on schematic transistors, from one 
 | Dead time from MO off to MN on | at least 0 |  | ns |  | not measured |
 | Dead time from MC off to MP on | at least 0 |  | ns |  | not measured |
 
+A row is "not measured" where one of its points gave no figure. Here that is the dcload point at ff_hot with no
+load, where the pump skips cycles and the dead-time measurement stops on periods without an edge.
+
 ## CPU time
 
 Each sign-off run is one ngspice process on one core. The figures below are the CPU time of one run of each
@@ -82,7 +85,8 @@ architecture.
 
 The sweep of every row point (69 runs, the fault not included) took about 95 minutes of wall time on 8 cores,
 so a whole sign-off run with the anti-deadlock fault takes about 100 minutes. That is three times the 30-minute aim.
-A pump cycle costs about 2.4 s of CPU, three times the 0.8 s that the plan assumed, and the mismatch runs of
+A pump cycle costs 2.3 s of CPU when the start-up bench runs alone at tt and about 3 s when eight runs share
+the cores, three to four times the 0.8 s that the plan assumed, and the mismatch runs of
 dcload (10) and pdrv (20) and the six psrr runs of 26 us take most of it.
 
 ## Set-up
