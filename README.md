@@ -21,8 +21,9 @@ the core.
   IBIAS --> bias --> every tail                               VOUT --> COUT 1n, load
 ```
 
-The circuit, its phases and the driver are described in doc/architecture.rst. The design review's findings and
-the rows that cover them are in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+The circuit, its phases and the driver are described in the Architecture document in doc/. The Design review
+document there gives the review's findings and the rows that cover them, and Design failures the failures met on
+the way.
 
 ## Results
 
