@@ -130,7 +130,8 @@ def flip_delay(time, gate, supply, level, request, start, period, count):
     """Worst delay (s) from the request's half-swing edge to the gate crossing halfway between supply and level.
 
     Falling gate after a rising request and rising gate after a falling request, each inside its own phase.
-    Periods in which the gate does not cross are left out; none crossing at all is an error.
+    A gate that does not cross inside the phase is given the whole phase, which is a lower bound.  A request
+    with no complete phase at all is an error.
     """
     _window(time, start, start + count * period)
     middle = 0.5 * (supply + level)
@@ -143,10 +144,9 @@ def flip_delay(time, gate, supply, level, request, start, period, count):
         for edge, until, rising in ((up, down, False), (down, stop, True)):
             inside = (time >= edge) & (time <= until)
             found = crossings(time[inside], (gate - middle)[inside], 0.0, rising)
-            if found.size:
-                delays.append(found[0] - edge)
+            delays.append(found[0] - edge if found.size else until - edge)
     if not delays:
-        raise WaveError("the gate never followed the request")
+        raise WaveError("the request has no complete phase")
     return max(delays)
 
 

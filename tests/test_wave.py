@@ -95,10 +95,18 @@ def test_flip_delay_takes_the_worst_in_either_order():
         assert found == pytest.approx(6e-9, abs=0.1e-9)
 
 
-def test_flip_delay_without_any_flip_fails():
+def test_flip_delay_without_any_flip_is_the_whole_phase():
+    print("flip delay: a gate that never follows is given at least its 25 ns phase")
     time, gate = gate_wave([None, None])
+    found = wave.flip_delay(time, gate, np.full_like(time, VIN), np.full_like(time, VON), request_wave(time), 0,
+                            PERIOD, 2)
+    assert found >= 25e-9
+
+
+def test_flip_delay_without_a_request_fails():
+    time, gate = gate_wave([2e-9, 2e-9])
     with pytest.raises(wave.WaveError):
-        wave.flip_delay(time, gate, np.full_like(time, VIN), np.full_like(time, VON), request_wave(time), 0,
+        wave.flip_delay(time, gate, np.full_like(time, VIN), np.full_like(time, VON), np.zeros_like(time), 0,
                         PERIOD, 2)
 
 
