@@ -130,8 +130,9 @@ def flip_delay(time, gate, supply, level, request, start, period, count):
     """Worst delay (s) from the request's half-swing edge to the gate crossing halfway between supply and level.
 
     Falling gate after a rising request and rising gate after a falling request, each inside its own phase.
-    A gate that does not cross inside the phase is given the whole phase, which is a lower bound.  A request
-    with no complete phase at all is an error.
+    A gate that does not cross inside its search window (the phase for the fall, up to the middle of the next
+    period for the rise) is given the whole window, which is a lower bound.  A request with no complete phase
+    at all is an error.
     """
     _window(time, start, start + count * period)
     middle = 0.5 * (supply + level)
