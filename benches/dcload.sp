@@ -18,7 +18,7 @@ bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 
 .save v(vin) v(vsup) v(vout) v(ck) v(vbs) i(vsup) i(vbs) i(vck) i(vld)
 + v(xdut.pg) v(xdut.mpon) v(xdut.ng) v(xdut.gc) v(xdut.go)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run

@@ -18,7 +18,7 @@ iload vout 0 pwl(0 0 1u 0 3u 0.1m {tfirst} 0.1m {tfirst+10n} {iload} {tsecond} {
 .csparam after={tafter}
 
 .save v(vout)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run

@@ -39,7 +39,7 @@ vj32 j24 vsns sin(0 1.5m {32*fbase})
 .csparam f0={fbase}
 
 .save v(vout) v(vsns)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run

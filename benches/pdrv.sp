@@ -55,7 +55,7 @@ xcout vout 0 cap_cmim w=816.5u l=816.5u
 .csparam fto={tstop - 1/fclk + 24n}
 
 .save v(vin) v(pg) v(ckb) v(xpdrv.von) i(vsw)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run

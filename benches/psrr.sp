@@ -18,7 +18,7 @@ bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 .csparam count={periods}
 
 .save v(vin) v(vout)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run

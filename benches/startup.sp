@@ -19,7 +19,7 @@ bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 
 .save v(vin) v(vout) v(cft) v(cfb) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
 + v(xdut.xsw.wellc) v(xdut.xsw.wello)
-.tran 0.1n {tstop} uic
+.tran 1n {tstop} uic
 
 .control
 run
