@@ -31,22 +31,91 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def missed_figures(folder):
-    """Missed P-switch cycles by either test, the on-level test alone, and the worst flip delay."""
-    data = wave.read_wrdata(Path(folder, "wave.dat"), ["vin", "pg", "von", "ckb"])
+def drift_figure(time, values, start, stop, period):
+    """Print the drift of the window, the last ten cycle averages less the first ten, in mV."""
+    show("drift_mv", 1e3 * wave.drift(time, values, start, stop, period))
+
+
+def swing_and_level(folder, names):
+    """Wave, timing and the two missed-cycle tests of the start-up and driver benches."""
+    data = wave.read_wrdata(Path(folder, "wave.dat"), names)
     start, period, count = read_times(folder, 3)
     count = int(round(count))
     time = data["time"]
     swing = wave.missed_flags(time, data["pg"], data["vin"], start, period, count)
     on = wave.missed_on_flags(time, data["pg"], data["von"], data["ckb"], start, period, count)
-    show("missed", int(np.sum(swing | on)))
+    return data, start, period, count, swing, on
+
+
+def show_missed(missed, on, data, start, period, count):
+    show("missed", int(np.sum(missed)))
     show("missed_on", int(np.sum(on)))
-    show("tflip_ns", 1e9 * wave.flip_delay(time, data["pg"], data["vin"], data["von"], data["ckb"],
+    show("tflip_ns", 1e9 * wave.flip_delay(data["time"], data["pg"], data["vin"], data["von"], data["ckb"],
                                            start, period, count))
 
 
-startup = missed_figures
-pdrv = missed_figures
+def startup(folder):
+    """Missed P-switch cycles by either test, the on-level test alone, and the worst flip delay."""
+    data, start, period, count, swing, on = swing_and_level(folder, ["vin", "pg", "von", "ckb"])
+    show_missed(swing | on, on, data, start, period, count)
+
+
+def low_charge_flags(charges, neighbours=5, floor=0.01):
+    """Flag the cycles whose charge is under half the median of the cycles around them.
+
+    IERR ramps through the counted cycles, so each cycle is held against the median of the five cycles on
+    either side (neighbours), over which IERR moves by a few per cent, and not against the whole ramp's median,
+    which the cycles at the foot of the ramp would all miss.  There MP is meant to be off (R5), so a cycle
+    whose neighbourhood carries under floor times the median cycle's charge is left to the other two tests.
+    A cycle without a complete phase is flagged.
+    """
+    count = charges.size
+    flags = ~np.isfinite(charges)
+    if np.all(flags):
+        raise wave.WaveError("no cycle has a complete phase B")
+    overall = float(np.nanmedian(charges))
+    if overall <= 0:
+        raise wave.WaveError("the median cycle carries no charge in phase B")
+    for k in range(count):
+        if flags[k]:
+            continue
+        around = charges[max(0, k - neighbours):k + neighbours + 1]
+        local = float(np.nanmedian(around))
+        flags[k] = local >= floor * overall and charges[k] < 0.5 * local
+    return flags
+
+
+def pdrv(folder):
+    """Missed cycles with MP's phase-B charge as a third test, MP's floor and drive, and the clamp current."""
+    names = ["vin", "pg", "von", "ckb", "isw", "ierr"]
+    data, start, period, count, swing, on = swing_and_level(folder, names)
+    time = data["time"]
+    charges = wave.phase_charges(time, data["isw"], data["ckb"], start, period, count)
+    low = low_charge_flags(charges)
+    show("missed_charge", int(np.sum(low)))
+    show_missed(swing | on | low, on, data, start, period, count)
+
+    # Floor in the ninth of the ten cycles at zero IERR, drive and clamp current in the last cycle of the run
+    # Average over the second half of phase B only, where PG has settled and MP's gate charge no longer flows.
+    rise, fall = wave.phase_bounds(time, data["ckb"], start - 2 * period, period, 1)[0]
+    show("ifloor_ua", 1e6 * wave.average(time, data["isw"], 0.5 * (rise + fall), fall))
+    last = start + (count + 9) * period
+    rise, fall = wave.phase_bounds(time, data["ckb"], last, period, 1)[0]
+    show("vsg_full", wave.average(time, data["vin"] - data["pg"], 0.5 * (rise + fall), fall))
+    show("ierr_clamp_ua", 1e6 * wave.average(time, data["ierr"], last, last + period))
+
+
+def collect(steps):
+    """Run each measurement, print what it gives, and raise at the end if any could not be made."""
+    failed = []
+    for name, step in steps:
+        try:
+            step()
+        except wave.WaveError as error:
+            print(f"{name}: {error}", file=sys.stderr, flush=True)
+            failed.append(name)
+    if failed:
+        raise wave.WaveError(f"no figure for {', '.join(failed)}")
 
 
 def dcload(folder):
@@ -55,9 +124,11 @@ def dcload(folder):
     start, period, count = read_times(folder, 3)
     count = int(round(count))
     time = data["time"]
-    rise, fall = wave.edge_times(time, data["pg"], start, period, count, top=data["vin"])
-    show("pg_rise_ns", rise * 1e9)
-    show("pg_fall_ns", fall * 1e9)
+
+    def edges():
+        rise, fall = wave.edge_times(time, data["pg"], start, period, count, top=data["vin"])
+        show("pg_rise_ns", rise * 1e9)
+        show("pg_fall_ns", fall * 1e9)
 
     # Dead times, each per period, with a switch taken as on beyond 0.6 V of gate drive
     vin, vout = float(np.median(data["vin"])), float(np.median(data["vout"]))
@@ -69,29 +140,63 @@ def dcload(folder):
         "dead_on_ns": ("go", vout - drive, True, "ng", drive, True, start),
         "dead_cp_ns": ("gc", vin - drive, True, "pg", vin - drive, False, start - half),
     }
-    for name, (off, off_level, off_rising, on, on_level, on_rising, first) in pairs.items():
-        value = wave.dead_times(time, data[off], off_level, off_rising, data[on], on_level, on_rising,
-                                first, period, count - 1)
+    skipped = []
+
+    def dead(name, off, off_level, off_rising, on, on_level, on_rising, first):
+        try:
+            value, lacking = wave.dead_times(time, data[off], off_level, off_rising, data[on], on_level,
+                                             on_rising, first, period, count - 1)
+        except wave.WaveError:
+            skipped.append(count - 1)
+            raise
         show(name, value * 1e9)
+        skipped.append(lacking)
+
+    steps = [("pg edges", edges)]
+    steps += [(name, lambda name=name, pair=pair: dead(name, *pair)) for name, pair in pairs.items()]
+    steps.append(("drift", lambda: drift_figure(time, data["vout"], start, start + count * period, period)))
+    try:
+        collect(steps)
+    finally:
+        if skipped:
+            show("dead_skipped", max(skipped))
 
 
 def psrr(folder):
     data = wave.read_wrdata(Path(folder, "wave.dat"), ["vin", "vout"])
-    start, frequency, periods = read_times(folder, 3)
+    start, frequency, periods, period = read_times(folder, 4)
     stop = start + periods / frequency
-    supply = abs(wave.tone(data["time"], data["vin"], frequency, start, stop))
-    output = abs(wave.tone(data["time"], data["vout"], frequency, start, stop))
-    if supply <= 0 or output <= 0:
+    time = data["time"]
+    supply, _, _ = wave.tone_fit(time, data["vin"], frequency, start, stop, period)
+    output, _, slope = wave.tone_fit(time, data["vout"], frequency, start, stop, period)
+    if abs(supply) <= 0 or abs(output) <= 0:
         raise wave.WaveError("a tone amplitude is zero")
-    show("tone_in_mv", supply * 1e3)
-    show("tone_out_mv", output * 1e3)
-    show("rejection_db", 20 * math.log10(supply / output))
+
+    # Remove the fitted tone, not the drift, before the cycle averages
+    # The fit saw the tone half a clock period late, so its phase is taken back by that much.
+    output_now = output * np.exp(1j * math.pi * frequency * period)
+    residual = data["vout"] - np.real(output_now * np.exp(2j * math.pi * frequency * time))
+    drift_figure(time, residual, start, stop, period)
+
+    # Refuse an output that drifts by more than the supply tone over the window, where a tail's curvature
+    # would pass for tone
+    if abs(slope) * (stop - start) > abs(supply):
+        raise wave.WaveError(f"the output drifts by {abs(slope) * (stop - start) * 1e3:.2f} mV over the window, "
+                             f"more than the {abs(supply) * 1e3:.2f} mV supply tone")
+    show("tone_in_mv", abs(supply) * 1e3)
+    show("tone_out_mv", abs(output) * 1e3)
+    show("rejection_db", 20 * math.log10(abs(supply) / abs(output)))
 
 
 def loadstep(folder):
     data = wave.read_wrdata(Path(folder, "wave.dat"), ["vout"])
-    start, period, first, second, after = read_times(folder, 5)
-    deviation, settle = wave.step_figures(data["time"], data["vout"], start, period, [first, second], after)
+    start, period, first, second, after, final, quiet = read_times(folder, 7)
+    time = data["time"]
+
+    # Drift over the quiet interval that ends on the cycle grid before the first edge
+    edge = wave.grid_start(start, period, first)
+    drift_figure(time, data["vout"], edge - quiet, edge, period)
+    deviation, settle = wave.step_figures(time, data["vout"], start, period, [first, second], after, final)
     show("dev_pct", deviation)
     show("settle_us", settle * 1e6)
 
@@ -99,16 +204,25 @@ def loadstep(folder):
 def loop(folder):
     data = wave.read_wrdata(Path(folder, "wave.dat"), ["vout", "vsns"])
     path = Path(folder, "times.txt")
-    numbers = path.read_text().split() if path.is_file() else []
-    if len(numbers) < 4:
-        raise wave.WaveError(f"{path} needs the window start, the base frequency and two or more tones")
-    start, base, *multiples = (float(word) for word in numbers)
+    words = path.read_text().split() if path.is_file() else []
+    if len(words) < 5:
+        raise wave.WaveError(f"{path} needs the window start, the base frequency, the clock period and two or "
+                             f"more tones")
+    try:
+        start, base, period, *multiples = (float(word) for word in words)
+    except ValueError:
+        raise wave.WaveError(f"{path} is garbled: {' '.join(words)}") from None
     stop = start + 1 / base
+    time = data["time"]
+
+    # Drift from the ten cycles before the window to its last ten, one base period apart, so the tones cancel
+    drift_figure(time, data["vout"], start - 10 * period, stop, period)
+
     frequencies = [k * base for k in multiples]
     gains = []
     for frequency in frequencies:
-        returned = wave.tone(data["time"], data["vout"], frequency, start, stop)
-        injected = wave.tone(data["time"], data["vsns"], frequency, start, stop)
+        returned = wave.tone(time, data["vout"], frequency, start, stop)
+        injected = wave.tone(time, data["vsns"], frequency, start, stop)
         gains.append(-returned / injected)
     for frequency, gain in zip(frequencies, gains):
         print(f"loop: {frequency / 1e6:.3g} MHz |T| {abs(gain):.3g} phase {math.degrees(np.angle(gain)):.1f} deg",

@@ -37,7 +37,11 @@ def read_wrdata(path, names):
 
 
 def _window(time, start, stop):
-    if stop <= start or start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+    # Allow a millionth of the window's time past either end of the run. The deck writes its times with six
+    # digits, which can put a counted window a few picoseconds past the last point, while a run that is truly
+    # short lacks at least one time step.
+    slack = 1e-6 * max(abs(start), abs(stop)) + 1e-15
+    if stop <= start or start < time[0] - slack or stop > time[-1] + slack:
         raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
                         f"({time[0]:.4g} to {time[-1]:.4g} s)")
     return (time >= start) & (time <= stop)
@@ -51,9 +55,32 @@ def average(time, values, start, stop):
     return float(np.trapezoid(points, grid) / (stop - start))
 
 
+def moving_average(time, values, period):
+    """Average of values over the period that ends at each time point, NaN where the run is shorter."""
+    steps = np.diff(time) * (values[1:] + values[:-1]) / 2
+    integral = np.concatenate(([0.0], np.cumsum(steps)))
+    earlier = time - period
+    averaged = (integral - np.interp(earlier, time, integral)) / period
+    averaged[earlier < time[0]] = np.nan
+    return averaged
+
+
+def grid_start(start, period, edge):
+    """Start of the period of the grid from start that holds edge, an edge on a grid point being its own."""
+    return start + math.floor((edge - start) / period + 1e-6) * period
+
+
 def cycle_averages(time, values, start, period, count):
     """Average of each of count whole clock periods from start."""
     return np.array([average(time, values, start + k * period, start + (k + 1) * period) for k in range(count)])
+
+
+def drift(time, values, start, stop, period, cycles=10):
+    """Average of the last cycles whole periods of [start, stop] less that of the first cycles (V)."""
+    span = cycles * period
+    if stop - start < 2 * span:
+        raise WaveError(f"the window {start:.4g} to {stop:.4g} s holds fewer than {2 * cycles} periods")
+    return average(time, values, stop - span, stop) - average(time, values, start, start + span)
 
 
 def missed_flags(time, gate, supply, start, period, count, fall=0.25, back=0.1):
@@ -106,6 +133,15 @@ def _phases(time, request, start, period, count):
     return phases
 
 
+def phase_bounds(time, request, start, period, count):
+    """(rise, fall) times of the request in each of count periods from start, an error where one lacks them."""
+    phases = _phases(time, request, start, period, count)
+    for k, phase in enumerate(phases):
+        if phase is None:
+            raise WaveError(f"the request has no complete phase in period {k} from {start:.4g} s")
+    return phases
+
+
 def missed_on_flags(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
     """Flag each period in which the gate is not within near of the on-level from settle after the request rises
     until it falls.  The request is a full-swing logic signal; its half-swing crossings mark the phase.
@@ -124,6 +160,19 @@ def missed_on_flags(time, gate, level, request, start, period, count, settle=10e
 def missed_on(time, gate, level, request, start, period, count, settle=10e-9, near=0.1):
     """Number of periods that missed_on_flags flags."""
     return int(np.sum(missed_on_flags(time, gate, level, request, start, period, count, settle, near)))
+
+
+def phase_charges(time, current, request, start, period, count):
+    """Charge (C) that the current carries while the request is high, in each of count periods from start.
+
+    NaN marks a period whose request lacks a complete phase.
+    """
+    _window(time, start, start + count * period)
+    charges = np.full(count, np.nan)
+    for k, phase in enumerate(_phases(time, request, start, period, count)):
+        if phase is not None:
+            charges[k] = average(time, current, *phase) * (phase[1] - phase[0])
+    return charges
 
 
 def flip_delay(time, gate, supply, level, request, start, period, count):
@@ -152,39 +201,47 @@ def flip_delay(time, gate, supply, level, request, start, period, count):
 
 
 def edge_times(time, values, start, period, count, top=None):
-    """Worst 10 to 90 % rise and fall times (s) over count periods from start.
+    """Worst 10 to 90 % rise and fall times (s) of the edges that begin in count periods from start.
 
     Each period is judged between its own lowest value and its highest, so a regulated on-level that moves from
     cycle to cycle is followed.  Where top is given (the supply that the wave is pulled up to), its median in the
-    period is the high level instead, so that a kick above the supply does not count as swing.
+    period is the high level instead, so that a kick above the supply does not count as swing.  An edge begins at
+    its 10 % crossing (90 % for a fall) and is searched up to the wave's next crossing of that level the other
+    way, so an edge that completes in the next period is found, and one that never completes is given that whole
+    window.  A period without swing has no edge.
     """
     _window(time, start, start + count * period)
     rises, falls = [], []
     for k in range(count):
-        inside = (time >= start + k * period) & (time <= start + (k + 1) * period)
-        cut_time, cut = time[inside], values[inside]
-        low, high = float(np.min(cut)), float(np.max(cut))
+        begin, end = start + k * period, start + (k + 1) * period
+        inside = (time >= begin) & (time <= end)
+        low, high = float(np.min(values[inside])), float(np.max(values[inside]))
         if top is not None:
             high = float(np.median(top[inside]))
         if high - low <= 0:
-            raise WaveError(f"period {k} has no swing")
+            continue
         ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
         for rising, found in ((True, rises), (False, falls)):
-            first = crossings(cut_time, cut, ten if rising else ninety, rising)
-            last = crossings(cut_time, cut, ninety if rising else ten, rising)
-            for begin in first:
-                later = last[last > begin]
-                if later.size:
-                    found.append(later[0] - begin)
+            first, last = (ten, ninety) if rising else (ninety, ten)
+            begins = crossings(time, values, first, rising)
+            completes = crossings(time, values, last, rising)
+            returns = crossings(time, values, first, not rising)
+            for edge in begins[(begins >= begin) & (begins < end)]:
+                later = returns[returns > edge]
+                until = later[0] if later.size else time[-1]
+                done = completes[(completes > edge) & (completes <= until)]
+                found.append((done[0] if done.size else until) - edge)
     if not rises or not falls:
-        raise WaveError("no complete rising or falling edge between the 10 and 90 % levels")
+        raise WaveError("no rising or falling edge between the 10 and 90 % levels")
     return max(rises), max(falls)
 
 
 def dead_times(time, off, off_level, off_rising, on, on_level, on_rising, start, period, count):
     """Delay from one switch's turn-off event to the other's turn-on event in each period (s).
 
-    A negative value means the turn-on came first, so the two switches overlapped.  Returns the smallest.
+    A negative value means the turn-on came first, so the two switches overlapped.  Returns the smallest, and the
+    number of periods skipped because they lack either event, as when the pump skips pulses.  A window in which
+    every period lacks one is an error.
     """
     _window(time, start, start + count * period)
     offs = crossings(time, off, off_level, off_rising)
@@ -194,10 +251,11 @@ def dead_times(time, off, off_level, off_rising, on, on_level, on_rising, start,
         begin, end = start + k * period, start + (k + 1) * period
         one = offs[(offs >= begin) & (offs < end)]
         other = ons[(ons >= begin) & (ons < end)]
-        if one.size == 0 or other.size == 0:
-            raise WaveError(f"period {k} lacks a turn-off or a turn-on edge")
-        found.append(other[0] - one[0])
-    return min(found)
+        if one.size and other.size:
+            found.append(other[0] - one[0])
+    if not found:
+        raise WaveError(f"none of the {count} periods has both a turn-off and a turn-on edge")
+    return min(found), count - len(found)
 
 
 def tone(time, values, frequency, start, stop):
@@ -210,6 +268,39 @@ def tone(time, values, frequency, start, stop):
     points = np.interp(grid, time, values)
     phasor = np.exp(-2j * math.pi * frequency * grid)
     return complex(2 * np.trapezoid(points * phasor, grid) / (stop - start))
+
+
+def tone_fit(time, values, frequency, start, stop, period=None):
+    """Tone, offset and slope fitted together by least squares over [start, stop] (a whole number of periods).
+
+    Returns the complex amplitude of the tone (as tone gives it), the offset at the middle of the window (V) and
+    the slope (V/s), so that a drift of the output does not leak into the tone.  Where the clock period is
+    given, the values are first averaged over one period, which removes the ripple and delays the tone by half
+    a period.
+    """
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise WaveError(f"the window holds {cycles:.4f} periods of {frequency:g} Hz, not a whole number")
+    _window(time, start, stop)
+
+    # Remove the ripple first, since its product with the slope term does not vanish over whole clock periods
+    if period is not None:
+        if start - period < time[0]:
+            raise WaveError(f"the run starts less than one clock period before {start:.4g} s")
+        values = moving_average(time, values, period)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    points = np.interp(grid, time, values)
+
+    # Weigh each point by its share of the trapezoid rule, as tone and average do
+    weights = np.zeros_like(grid)
+    steps = np.diff(grid)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    angle = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), grid - 0.5 * (start + stop), np.cos(angle), np.sin(angle)])
+    gram = basis.T @ (basis * weights[:, None])
+    offset, slope, real, imaginary = np.linalg.solve(gram, basis.T @ (weights * points))
+    return complex(real, -imaginary), float(offset), float(slope)
 
 
 def crossover(frequencies, gains):
@@ -234,23 +325,36 @@ def crossover(frequencies, gains):
     return unity, margin
 
 
-def step_figures(time, vout, start, period, edges, after):
+def step_figures(time, vout, start, period, edges, after, final):
     """Worst deviation (%) and settling time (s) of the cycle-averaged output around each load edge.
 
-    Each edge at time t is judged against the average of the cycle just before it; the deviation is the largest
-    distance of a cycle average from it within `after` seconds, and settling is the time from the edge until the
-    cycle averages stay within 1 % of the final cycle average of that interval.  An output still moving at the end
-    of the interval is given the whole interval, which is a lower bound.
+    Each edge is judged over the `after` seconds that follow it, from the cycle grid of start.  The deviation is
+    the largest distance of a cycle average from the average of the cycle just before the edge.  Settling is the
+    time from the edge until the cycle averages stay within 1 % of the final level, which is the average of the
+    `final` seconds after the judged interval.  An output still outside the band at the end of the interval is
+    given the whole interval, which is a lower bound.  An output whose cycle averages still spread by over 0.1 %
+    in the final interval has no final level, and that is an error.
     """
     worst_deviation, worst_settle = 0.0, 0.0
+    count = int(round(after / period))
+    tail = int(round(final / period))
+    if count < 2 or tail < 2:
+        raise WaveError("the judged and final intervals must each hold two or more periods")
     for edge in edges:
-        first = start + math.floor((edge - start) / period) * period
+        first = grid_start(start, period, edge)
         reference = average(time, vout, first - period, first)
-        count = int(round(after / period))
         averages = cycle_averages(time, vout, first, period, count)
         deviation = float(np.max(np.abs(averages - reference)) / reference * 100)
-        final = averages[-1]
-        outside = np.flatnonzero(np.abs(averages - final) > 0.01 * final)
+
+        # Take the final level from the later interval, and check that it has stopped moving
+        ending = cycle_averages(time, vout, first + count * period, period, tail)
+        level = float(np.mean(ending))
+        spread = float(np.max(ending) - np.min(ending))
+        if spread > 1e-3 * level:
+            raise WaveError(f"the output still moves by {spread * 1e3:.2f} mV in the {final * 1e6:.3g} us that end "
+                            f"the run after the edge at {edge * 1e6:.4g} us")
+
+        outside = np.flatnonzero(np.abs(averages - level) > 0.01 * level)
         settle = 0.0 if outside.size == 0 else (first + (outside[-1] + 1) * period) - edge
         if outside.size and outside[-1] >= count - 2:
             settle = after

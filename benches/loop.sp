@@ -37,6 +37,7 @@ vj32 j24 vsns sin(0 1.5m {32*fbase})
 .param tstop={tsettle + 1/fbase}
 .csparam tstart={tsettle}
 .csparam f0={fbase}
+.csparam tper={1/fclk}
 
 .save v(vout) v(vsns)
 .tran 1n {tstop} uic
@@ -44,8 +45,8 @@ vj32 j24 vsns sin(0 1.5m {32*fbase})
 .control
 run
 
-* Waveforms for the loop gain
+* Waveforms for the loop gain and the drift
 wrdata wave.dat v(vout) v(vsns)
-echo $&tstart $&f0 1 2 3 4 6 8 12 16 24 32 > times.txt
+echo $&tstart $&f0 $&tper 1 2 3 4 6 8 12 16 24 32 > times.txt
 .endc
 .end

@@ -22,23 +22,31 @@ vvo vo 0 2.5
 rvo vo vout 10
 ild vout 0 {iload}
 
-* Error current: zero for 10 cycles, ramped to 60 uA over 200 cycles, held for 10
+* Reference through 10 kOhm, and FB held 0.2 V below it, so that the amplifier rests on its clamp
+vrf vrf 0 {vref}
+rrf vrf vref 10k
+vfb fb 0 {vref-0.2}
+
+* Error current from the amplifier and the V-to-I, through an ammeter
+* EAO is pulled up by a one-way 1 mS conductance from a bench ramp that falls from VIN to zero over the 200
+* counted cycles, so IERR rises from zero to the clamp. Below the clamp level the pull-up lets go, and the
+* last 10 cycles run on the amplifier's own clamp.
 .param tzero={1u + 10/fclk}
 .param tfull={1u + 210/fclk}
 .param tstop={1u + 220/fclk}
-iierr ierr 0 pwl(0 0 {tzero} 0 {tfull} 60u)
-rierr ierr 0 10meg
+vrmp rmp 0 pwl(0 0 1u {vdd} {tzero} {vdd} {tfull} 0)
+bpull rmp eao i=1e-5*ln(1 + exp((v(rmp) - v(eao))/0.01))
+vierr ierr ierrv 0
 
 * Blocks
 xbias vin 0 ibias iea ilat ibuf iadl bias
+xea vin 0 vref fb eao iea ea
+xvi vin 0 eao ierrv vi
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
 xclk vin 0 vout clk mpon ng gc go cka ckb clkgen
 xls vin vout 0 cka ckb gc go lsout
 xsw vinsw 0 cfb cft vout pg ng gc go switches
-
-* EA tail load on the unused bias branch
-xmea iea iea 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
 * Flying and output capacitors
 xcf cft cfb cap_cmim w=447u l=447u
@@ -49,30 +57,15 @@ xcout vout 0 cap_cmim w=816.5u l=816.5u
 .csparam tper={1/fclk}
 .csparam count=200
 .csparam tend={tstop}
-.csparam bfrom={1u + 8/fclk + 8n}
-.csparam bto={1u + 8/fclk + 24n}
-.csparam ffrom={tstop - 1/fclk + 12n}
-.csparam fto={tstop - 1/fclk + 24n}
 
-.save v(vin) v(pg) v(ckb) v(xpdrv.von) i(vsw)
+.save v(vin) v(pg) v(ckb) v(xpdrv.von) i(vsw) i(vierr)
 .tran 1n {tstop} uic
 
 .control
 run
 
-* MP's current in phase B at zero error current
-meas tran m_floor avg i(vsw) from=$&bfrom to=$&bto
-let ifloor = 1e6*m_floor
-
-* MP's source-gate voltage in phase B at full error current
-let vsg = v(vin) - v(pg)
-meas tran m_vsg avg vsg from=$&ffrom to=$&fto
-
-echo "ifloor_ua = $&ifloor"
-echo "vsg_full = $&m_vsg"
-
-* Waveforms for the cycle count
-wrdata wave.dat v(vin) v(pg) v(xpdrv.von) v(ckb)
+* Waveforms for the cycle count, MP's phase-B charge, its floor and drive, and the clamp current
+wrdata wave.dat v(vin) v(pg) v(xpdrv.von) v(ckb) i(vsw) i(vierr)
 echo $&tstart $&tper $&count > times.txt
 .endc
 .end

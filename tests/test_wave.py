@@ -143,8 +143,30 @@ def test_dead_time_sign_and_worst():
         on = np.zeros_like(time)
         for k, shift in enumerate(shifts):
             on[(time >= k * PERIOD + 10e-9 + shift) & (time < k * PERIOD + 30e-9)] = 1.0
-        found = wave.dead_times(time, off, 0.5, False, on, 0.5, True, 0, PERIOD, 2)
+        found, skipped = wave.dead_times(time, off, 0.5, False, on, 0.5, True, 0, PERIOD, 2)
         assert found == pytest.approx(-1e-9, abs=0.02e-9)
+        assert skipped == 0
+
+
+def test_dead_time_skips_periods_without_an_edge():
+    print("dead time: 3 of 8 periods without a turn-on edge are skipped and counted")
+    time = np.arange(0, 8 * PERIOD + 0.005e-9, 0.01e-9)
+    off = np.where((time % PERIOD) < 10e-9, 1.0, 0.0)
+    on = np.zeros_like(time)
+    for k in range(8):
+        if k not in (0, 4, 7):
+            shift = 3e-9 if k == 5 else 2e-9
+            on[(time >= k * PERIOD + 10e-9 + shift) & (time < k * PERIOD + 30e-9)] = 1.0
+    found, skipped = wave.dead_times(time, off, 0.5, False, on, 0.5, True, 0, PERIOD, 8)
+    assert found == pytest.approx(2e-9, abs=0.02e-9)
+    assert skipped == 3
+
+
+def test_dead_time_without_any_edge_fails():
+    time = np.arange(0, 4 * PERIOD + 0.005e-9, 0.01e-9)
+    off = np.where((time % PERIOD) < 10e-9, 1.0, 0.0)
+    with pytest.raises(wave.WaveError):
+        wave.dead_times(time, off, 0.5, False, np.zeros_like(time), 0.5, True, 0, PERIOD, 4)
 
 
 def test_tone_amplitude_and_phase():
@@ -178,6 +200,20 @@ def test_crossover_without_unity_fails():
         wave.crossover([1e6, 2e6], [0.5, 0.2])
 
 
+def step_wave(edges, length=30e-6, level=2.5, step=1e-9):
+    """Output with a dip after each edge: (edge, [(depth, time constant), ...], shift) adds depth * exp(-t/tau)
+    below a level that moves by shift from the edge on."""
+    time = np.arange(0, length, step)
+    vout = np.full_like(time, level)
+    for edge, dips, shift in edges:
+        after = time - edge
+        late = after >= 0
+        vout[late] += shift
+        for depth, constant in dips:
+            vout[late] -= depth * np.exp(-after[late] / constant)
+    return time, vout
+
+
 def test_step_figures_of_a_known_dip():
     print("load step: 100 mV dip of the cycle averages that recovers in 1 us")
     period = 50e-9
@@ -186,9 +222,114 @@ def test_step_figures_of_a_known_dip():
     edge = 4e-6
     after = time - edge
     vout -= np.where(after >= 0, 0.1 * np.clip(1 - after / 1e-6, 0, 1), 0)
-    deviation, settle = wave.step_figures(time, vout, 0, period, [edge], 4e-6)
+    deviation, settle = wave.step_figures(time, vout, 0, period, [edge], 4e-6, 1e-6)
     assert deviation == pytest.approx(3.9, rel=0.02)
     assert settle == pytest.approx(0.75e-6, abs=0.06e-6)
+
+
+def test_settling_of_a_slow_tail():
+    print("load step: 40 mV in 0.2 us plus 60 mV in 4 us settles to 1 % at 3.5 us, not 0.8 us")
+    time, vout = step_wave([(4e-6, [(0.04, 0.2e-6), (0.06, 4e-6)], 0.0)], length=30e-6)
+    _, settle = wave.step_figures(time, vout, 0, 50e-9, [4e-6], 20e-6, 1e-6)
+    assert settle == pytest.approx(4e-6 * math.log(0.06 / 0.025), abs=0.1e-6)
+
+
+def test_settling_needs_a_still_final_interval():
+    print("load step: the same tail still moves by 5.5 mV from 3.5 to 4.5 us, which must fail")
+    time, vout = step_wave([(4e-6, [(0.04, 0.2e-6), (0.06, 4e-6)], 0.0)], length=10e-6)
+    with pytest.raises(wave.WaveError):
+        wave.step_figures(time, vout, 0, 50e-9, [4e-6], 3.5e-6, 1e-6)
+
+
+def test_settling_takes_its_final_level_after_the_window():
+    print("load step: a 60 mV tail of 4 us judged for 7 us is held against its level from 7 to 8 us")
+    time, vout = step_wave([(4e-6, [(0.06, 4e-6)], 0.0)], length=13e-6)
+    _, settle = wave.step_figures(time, vout, 0, 50e-9, [4e-6], 7e-6, 1e-6)
+    residual = 0.06 * 4 * (math.exp(-7 / 4) - math.exp(-8 / 4))
+    assert settle == pytest.approx(4e-6 * math.log(0.06 / (0.025 * (1 - residual / 2.5) + residual)), abs=0.06e-6)
+
+
+@pytest.mark.parametrize("moves, fails", [(2.0e-3, False), (3.2e-3, True)])
+def test_settling_limit_on_the_final_interval(moves, fails):
+    print(f"load step: an output that moves {moves * 1e3:.1f} mV a microsecond after the step "
+          f"{'fails' if fails else 'passes'} the 0.1 % (2.5 mV) limit")
+    time, vout = step_wave([(4e-6, [(0.05, 0.2e-6)], 0.0)], length=10e-6)
+    vout += np.where(time > 4e-6, moves * (time - 4e-6) / 1e-6, 0)
+    if fails:
+        with pytest.raises(wave.WaveError):
+            wave.step_figures(time, vout, 0, 50e-9, [4e-6], 3.5e-6, 1e-6)
+    else:
+        wave.step_figures(time, vout, 0, 50e-9, [4e-6], 3.5e-6, 1e-6)
+
+
+def test_settling_to_a_new_level():
+    print("load step: the output settles 40 mV low, so a 60 mV dip of 0.3 us settles in 0.27 us")
+    time, vout = step_wave([(4e-6, [(0.06, 0.3e-6)], -0.04)], length=10e-6)
+    deviation, settle = wave.step_figures(time, vout, 0, 50e-9, [4e-6], 3.5e-6, 1e-6)
+    assert settle == pytest.approx(0.3e-6 * math.log(0.06 / 0.0246), abs=0.06e-6)
+    assert deviation == pytest.approx(0.04 / 2.5 * 100 + 0.06 * 0.3 / 0.05 * (1 - math.exp(-1 / 6)) / 2.5 * 100,
+                                      rel=0.02)
+
+
+def test_step_figures_take_the_worse_edge_in_either_order():
+    print("load step: dips of 50 and 100 mV, settling in 0.5 and 1.1 us, in both orders")
+    small = [(0.05, 0.1e-6)]
+    large = [(0.1, 0.4e-6)]
+    for first, second in ((small, large), (large, small)):
+        time, vout = step_wave([(4e-6, first, 0.0), (9e-6, second, 0.0)], length=14e-6)
+        deviation, settle = wave.step_figures(time, vout, 0, 50e-9, [4e-6, 9e-6], 3.5e-6, 1e-6)
+        assert deviation == pytest.approx(0.1 * 0.4 / 0.05 * (1 - math.exp(-1 / 8)) / 2.5 * 100, rel=0.02)
+        assert settle == pytest.approx(0.4e-6 * math.log(0.1 / 0.025), abs=0.06e-6)
+
+
+def test_drift_of_a_ramp_has_its_sign():
+    print("drift: 2 mV over 40 cycles reads 1.5 mV between the first and last ten, with its sign")
+    time = np.arange(0, 2e-6 + 0.5e-9, 1e-9)
+    ripple = 0.015 * np.sin(2 * math.pi * 20e6 * time)
+    for sign in (1, -1):
+        vout = 2.5 + sign * 0.002 * time / 2e-6 + ripple
+        assert wave.drift(time, vout, 0, 2e-6, 50e-9) == pytest.approx(sign * 0.0015, abs=2e-5)
+
+
+def test_drift_needs_twenty_cycles():
+    time = np.arange(0, 1e-6 + 0.5e-9, 1e-9)
+    with pytest.raises(wave.WaveError):
+        wave.drift(time, np.ones_like(time), 0, 0.9e-6, 50e-9)
+
+
+def test_window_allows_rounding_and_no_short_run():
+    print("window: 6 ps past the end of a 12.56 us run passes, one 1 ns step past fails")
+    period = 1 / 17.3e6
+    end = 1e-6 + 200 * period
+    time = np.append(np.arange(1e-12, end, 1e-9), end)
+    written = float(f"{period:.5e}")
+    assert 1e-6 + 200 * written > end
+    assert wave.average(time, np.ones_like(time), 1e-6, 1e-6 + 200 * written) == pytest.approx(1.0)
+    with pytest.raises(wave.WaveError):
+        wave.average(time, np.ones_like(time), 1e-6, end + 1e-9)
+    with pytest.raises(wave.WaveError):
+        wave.average(time[:-1], np.ones_like(time[:-1]), 1e-6, end)
+
+
+def test_tone_fit_ignores_a_drift_in_either_direction():
+    print("tone fit: 3 mV at 100 kHz on a 12 mV drift over one period, rising and falling")
+    time = np.linspace(0, 10e-6, 10001)
+    for sign in (1, -1):
+        values = 2.5 + sign * 0.012 * time / 10e-6 + 0.003 * np.cos(2 * math.pi * 1e5 * time + 0.7)
+        found, offset, slope = wave.tone_fit(time, values, 1e5, 0, 10e-6)
+        assert abs(found) == pytest.approx(0.003, rel=1e-3)
+        assert np.angle(found) == pytest.approx(0.7, abs=1e-3)
+        assert slope == pytest.approx(sign * 0.012 / 10e-6, rel=1e-3)
+        assert offset == pytest.approx(2.5 + sign * 0.006, abs=1e-6)
+
+
+def test_phase_charges_of_known_pulses():
+    print("phase charge: 2 mA and 0.5 mA over a 25 ns phase are 50 pC and 12.5 pC")
+    time = np.arange(0, 2 * PERIOD + 0.005e-9, 0.01e-9)
+    request = request_wave(time)
+    current = np.where(request > 0, np.where(time < PERIOD, 2e-3, 0.5e-3), 0.0)
+    charges = wave.phase_charges(time, current, request, 0, PERIOD, 2)
+    assert charges == pytest.approx([50e-12, 12.5e-12], rel=0.01)
 
 
 def test_read_wrdata_rejects_missing_and_garbled_files(tmp_path):
@@ -216,3 +357,27 @@ def test_edge_times_ignore_a_kick_above_the_supply():
     rise, fall = wave.edge_times(time, values, 0, PERIOD, 2, top=np.ones_like(time))
     assert rise == pytest.approx(2e-9, rel=0.02)
     assert fall == pytest.approx(2e-9, rel=0.02)
+
+
+def test_edge_that_completes_in_the_next_period():
+    print("edges: a 20 ns rise that ends in the next period reads 20 ns, in either place")
+    time = np.arange(0, 6 * PERIOD + 0.005e-9, 0.01e-9)
+    for slow in (1, 4):
+        values = trapezoid(time, 1.25e-9, 1.25e-9)
+        begin = slow * PERIOD + 5e-9
+        part = (time >= begin) & (time < begin + PERIOD / 2)
+        values[part] = np.clip((time[part] - begin) / 25e-9, 0, 1)
+        rise, fall = wave.edge_times(time, values, 0, PERIOD, 5)
+        assert rise == pytest.approx(20e-9, rel=0.02)
+        assert fall == pytest.approx(1e-9, rel=0.02)
+
+
+def test_edge_that_never_completes_gets_its_window():
+    print("edges: a rise that stops at 60 % and falls back 15 ns later is given those 15 ns at least")
+    time = np.arange(0, 3 * PERIOD + 0.005e-9, 0.01e-9)
+    values = trapezoid(time, 1.25e-9, 1.25e-9)
+    part = (time >= PERIOD + 5e-9) & (time < PERIOD + 25e-9)
+    values[part] = np.minimum(values[part], 0.6)
+    values[(time >= PERIOD + 20e-9) & (time < PERIOD + 25e-9)] = 0.0
+    rise, _ = wave.edge_times(time, values, 0, PERIOD, 3, top=np.ones_like(time))
+    assert rise >= 14e-9
