@@ -6,13 +6,17 @@ PYTHON ?= python3
 
 BENCHES := startup dcload psrr loadstep loop pdrv
 
-.PHONY: all deps tables test signoff $(BENCHES) blocks nopulse clean
+.PHONY: all deps tables test signoff $(BENCHES) blocks crossings nopulse clean layout
 
 all: startup
 
 # Python packages that the project imports
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+
+# The drawn P-channel driver, with the kit's PCells from KLayout
+layout:
+	$(PYTHON) layout/pdrv.py
 
 # Sizing tables from ngspice sweeps
 tables: build/tables/gmid.csv
@@ -29,8 +33,12 @@ blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/regulator.sp --corner $(CORNER)
 	$(PYTHON) tools/runbench.py benches/blocks/phases.sp --corner $(CORNER)
 
+# Block benches at the crossings of the ranges, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py --jobs 3
+
 # Project tests, then every sign-off configuration
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

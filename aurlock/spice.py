@@ -13,6 +13,16 @@ CORNERS = {
     "ff_hot": {"process": "ff", "vdd": 1.65, "temp": 125, "res": "bcs", "cap": "bcs"},
 }
 
+# Crossings of the specification's ranges, run once outside sign-off
+CROSSINGS = {
+    "ss_cold_high": {"process": "ss", "vdd": 1.65, "temp": -40, "res": "wcs", "cap": "wcs"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.45, "temp": 125, "res": "bcs", "cap": "bcs"},
+    "ss_cold_fastrc": {"process": "ss", "vdd": 1.45, "temp": -40, "res": "bcs", "cap": "bcs"},
+    "ff_hot_slowrc": {"process": "ff", "vdd": 1.65, "temp": 125, "res": "wcs", "cap": "wcs"},
+}
+
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
 
 def kit_root():
     root = os.environ.get("PDK_ROOT")
@@ -23,7 +33,7 @@ def kit_root():
 
 def model_lines(corner):
     """The .lib lines of one corner, as the kit's corner files name them."""
-    c = CORNERS[corner]
+    c = ALL_CORNERS[corner]
     folder = kit_root() / "libs.tech/ngspice/models"
     return [
         f".lib {folder}/cornerMOShv.lib mos_{c['process']}",

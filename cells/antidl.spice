@@ -14,9 +14,6 @@ XMd3n late_n d2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMd3p late_n d2 VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMd4n late_p late_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMd4p late_p late_n VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XCPd1 d1 VSS cparasitic c=5f
-XCPd2 d2 VSS cparasitic c=5f
-XCPd3 late_n VSS cparasitic c=5f
 
 * Reference, 5 uA
 XMref IADL IADL VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -31,9 +28,4 @@ XMsr2 DISR late_n sr VSS sg13_hv_nmos w=8u l=0.45u ng=2
 XMml ml IADL VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
 XMsl1 sl ckbn ml VSS sg13_hv_nmos w=8u l=0.45u ng=2
 XMsl2 DISL late_p sl VSS sg13_hv_nmos w=8u l=0.45u ng=2
-
-* Wire loads, block placed beside the latch
-XCPiref IADL VSS cparasitic c=20f
-XCPdisl DISL VSS cparasitic c=5f
-XCPdisr DISR VSS cparasitic c=5f
 .ends antidl

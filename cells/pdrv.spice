@@ -107,25 +107,4 @@ XMvop swv swvn VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 XMpu PG pug VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8
 XMsw PG swg von VSS sg13_hv_nmos w=40u l=0.45u ng=4
 XMsv PG swv von VSS sg13_hv_nmos w=40u l=0.45u ng=4
-
-* Wire loads
-XCPvon von VSS cparasitic c=50f
-XCPierr IERR VSS cparasitic c=20f
-XCPsink sinkg VSS cparasitic c=10f
-XCPdisl disl VSS cparasitic c=10f
-XCPdisr disr VSS cparasitic c=10f
-XCPreq req VSS cparasitic c=5f
-XCPreqn reqn VSS cparasitic c=15f
-XCPrel rel VSS cparasitic c=5f
-XCPreln reln VSS cparasitic c=5f
-XCPclr clr VSS cparasitic c=15f
-XCPswoff swoff VSS cparasitic c=10f
-XCPpug pug VSS cparasitic c=20f
-XCPswgb swgb VSS cparasitic c=5f
-XCPswg swg VSS cparasitic c=20f
-XCPpgl pgl VSS cparasitic c=5f
-XCPpgh pgh VSS cparasitic c=5f
-XCPswvn swvn VSS cparasitic c=5f
-XCPswv swv VSS cparasitic c=15f
-XCPpg PG VSS cparasitic c=30f
 .ends pdrv

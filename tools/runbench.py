@@ -15,13 +15,13 @@ DEFAULTS = {"fclk": 20e6, "vref": 1.2, "iload": 1e-3}
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", help="deck file, for example benches/blocks/regulator.sp")
-    parser.add_argument("--corner", default="tt", choices=list(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=list(spice.ALL_CORNERS))
     parser.add_argument("--at", default="", help="parameters, for example iload=0,fclk=40e6")
     parser.add_argument("--out", default=None, help="run folder (default build/runs/BENCH_CORNER)")
     args = parser.parse_args()
 
     bench = Path(args.bench).resolve()
-    params = dict(DEFAULTS, vdd=spice.CORNERS[args.corner]["vdd"])
+    params = dict(DEFAULTS, vdd=spice.ALL_CORNERS[args.corner]["vdd"])
     for pair in filter(None, args.at.split(",")):
         key, value = pair.split("=")
         params[key.strip()] = value.strip()
