@@ -22,26 +22,45 @@ XMS4P gon GO VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMS4N gon GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * VOUT detector
-* Until VOUT is within about 0.15 V of VIN, ready is low and the GC and GO
-* terms are bypassed, so the first cycles cannot wait on an empty VOUT domain.
+* Until VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN, ready is low.
+* Phase B is then held off and the GO term bypassed, so phase A cannot wait on
+* an empty VOUT domain.
 XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDS det nb VOUT VOUT sg13_hv_pmos w=4u l=1u ng=1
+XMDS det nb VOUT VOUT sg13_hv_pmos w=16u l=1u ng=4
 XMRP detn det VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMRN detn det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQP ready detn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMQN ready detn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* Bypass gates
-XMB1P gcok gcn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMB1Q gcok ready VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMB1N gcok gcn gcm VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMB1M gcm ready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Precharge release latch, open while CKA is high
+* The release can only move in phase A, where MO is off and CKB is low, so it
+* cannot cut a phase short.
+XMLTN lat CKA ready VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLTP lat ckan ready VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMLIP latn lat VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMLIN latn lat VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLKP lk1 latn VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMLKQ lat CKA lk1 VIN sg13_hv_pmos w=1u l=1u ng=1
+XMLKN lat ckan lk2 VSS sg13_hv_nmos w=1u l=1u ng=1
+XMLKM lk2 latn VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMLOP readyl latn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMLON readyl latn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* Phase B enable, MC off and precharge released
+* Holding CKB low until the release keeps MP off while MC and MO precharge
+* VOUT, so CF is never shorted through MP and MC.
+XMB1P gcm gcn VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMB1Q gcok latn gcm VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMB1N gcok gcn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMB1M gcok latn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* Phase A enable, MO off or precharge not released
 XMB2P gook gon VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMB2Q gook ready VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMB2Q gook readyl VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMB2N gook gon gom VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMB2M gom ready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMB2M gom readyl VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Phase B gate, CKB = CLK and MN off and MC off
 XMP1P ckbn clkp VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -73,7 +92,10 @@ XCS4 gon VSS cparasitic c=5f
 XCDT det VSS cparasitic c=5f
 XCDB nb VSS cparasitic c=5f
 XCDN detn VSS cparasitic c=5f
-XCRD ready VSS cparasitic c=10f
+XCRD ready VSS cparasitic c=5f
+XCLT lat VSS cparasitic c=5f
+XCLN latn VSS cparasitic c=5f
+XCLR readyl VSS cparasitic c=5f
 XCB1 gcok VSS cparasitic c=5f
 XCB2 gook VSS cparasitic c=5f
 XCPB ckbn VSS cparasitic c=5f

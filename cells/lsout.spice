@@ -3,12 +3,13 @@
 
 * Start-up detector
 * force holds GC and GO low, so MC and MO precharge VOUT from VIN, until VOUT
-* is within about 0.15 V of VIN. The 4:1 PMOS pair sets that offset against a
-* diode drop below VIN.
+* is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN. The 32:1 PMOS pair sets
+* that offset against a diode drop below VIN. A smaller offset ends the precharge
+* well after the supply ramp at ss_cold with 1 mA.
 XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDS det nb VOUT VOUT sg13_hv_pmos w=4u l=1u ng=1
+XMDS det nb VOUT VOUT sg13_hv_pmos w=16u l=1u ng=4
 XMFP force det VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XMFN force det VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 

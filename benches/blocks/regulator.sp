@@ -11,13 +11,13 @@ ibias sup ibn dc 10u
 rshunt sup ibn 10meg
 vref vr0 0 dc {vref}
 rref vr0 vrf 10k
-vout vo 0 dc 2.5 ac 1 pwl(0 2.0 4u 2.0 4.01u 2.5 10u 2.5 10.01u 2.6)
+vout vo 0 dc 2.5 ac 1 pwl(0 2.0 4u 2.0 4.01u 2.55 10u 2.55 10.01u 2.6)
 eservo vo2 vo servo 0 1
 rout vo2 vout 1
 
-* DC servo that holds IERR at 30 uA, shorted for the sweep and the transient
+* DC servo that holds IERR at 24 uA, the full-load need at ss_cold, shorted for the sweep and the transient
 fservo 0 servo vsense 1
-iservo servo 0 30u
+iservo servo 0 24u
 cservo servo 0 1k
 rservo servo 0 1m
 
@@ -47,7 +47,7 @@ meas dc ierr_245 find i(vsense) at=2.45
 meas dc ierr_250 find i(vsense) at=2.5
 meas dc ierr_255 find i(vsense) at=2.55
 meas dc ierr_200 find i(vsense) at=2.0
-meas dc vbal when i(vsense)=30u
+meas dc vbal when i(vsense)=24u
 let ierr_245_ua = ierr_245*1e6
 let ierr_250_ua = ierr_250*1e6
 let ierr_255_ua = ierr_255*1e6
@@ -59,7 +59,7 @@ echo ierr_255_ua = $&ierr_255_ua
 echo ierr_max_ua = $&ierr_max_ua
 echo vout_offset_mv = $&vout_offset_mv
 
-* Hold the balance point at 30 uA
+* Hold the balance point at 24 uA
 alter rservo = 1e4
 op
 let iq_ua = (-i(vsup)-10u-i(vsense))*1e6
@@ -87,25 +87,24 @@ meas ac ph_1m_deg find tph at=1meg
 meas ac ph_5m_deg find tph at=5meg
 wrdata tvi.dat tmag tph
 
-* Loop estimate with the plant K/(s COUT) and 25 ns sampling delay
+* Loop estimates from the pump's measured plant gain dIout/dIERR
+* K = 75 with the 25 ns sampling delay is the highest gain (ff_hot, 1 mA). K = 31 with the
+* pump's 2.9 mS output conductance is the lowest at full load (ss_cold), and sets the gain at 100 kHz.
 let w = 2*pi*real(frequency)
 let phl = 180/pi*cph(-tvi) - 90 - 360*real(frequency)*25n
-let lg20 = mag(tvi)*20/(w*0.9n)
-let lg45 = mag(tvi)*45/(w*0.9n)
-let pm20v = 180 + phl
-let pm45v = 180 + phl
-meas ac fc20 when lg20=1
-meas ac fc45 when lg45=1
-meas ac pm20 find pm20v when lg20=1
-meas ac pm45 find pm45v when lg45=1
-let fc20_khz = fc20/1e3
-let fc45_khz = fc45/1e3
-echo fc20_khz = $&fc20_khz
-echo pm20_deg = $&pm20
-echo fc45_khz = $&fc45_khz
-echo pm45_deg = $&pm45
+let lghi = mag(tvi)*75/(w*1n)
+let pmhiv = 180 + phl
+meas ac fchi when lghi=1
+meas ac pmhi find pmhiv when lghi=1
+let lglo = mag(tvi)*31/sqrt((w*1n)^2 + 2.9m^2)
+meas ac t100lo find lglo at=100k
+let fchi_khz = fchi/1e3
+echo fchi_khz = $&fchi_khz
+echo pmhi_deg = $&pmhi
+echo t100lo = $&t100lo
 
-* Start-up and clamp recovery, with a last step to 2.6 V so the exit is always found
+* Start-up and clamp recovery
+* Step VOUT from 2.0 V to 2.55 V, as in a start-up overshoot, then to 2.6 V so the exit is always found.
 echo regulator: transient start-up and step of vout
 alter rservo = 1m
 tran 2n 12u uic
