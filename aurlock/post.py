@@ -106,11 +106,17 @@ def pdrv(folder):
 
 
 def collect(steps):
-    """Run each measurement, print what it gives, and raise at the end if any could not be made."""
+    """Run each measurement, print what it gives, and raise at the end if any could not be made.
+
+    A figure whose event never happens in a sound waveform (a pump that skips every pulse has no MP edge) is
+    left out with its reason, and sign-off then reports its row as not measured at that point.
+    """
     failed = []
     for name, step in steps:
         try:
             step()
+        except wave.NoEventError as error:
+            print(f"{name}: no figure, {error}", flush=True)
         except wave.WaveError as error:
             print(f"{name}: {error}", file=sys.stderr, flush=True)
             failed.append(name)

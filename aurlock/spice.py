@@ -40,6 +40,7 @@ def model_lines(corner):
         f".lib {folder}/cornerRES.lib res_{c['res']}",
         f".lib {folder}/cornerCAP.lib cap_{c['cap']}",
         f".temp {c['temp']}",
+        ".options method=gear rshunt=1e10",
     ]
 
 

@@ -10,6 +10,10 @@ class WaveError(ValueError):
     """A waveform is missing, garbled or too short for the measurement."""
 
 
+class NoEventError(WaveError):
+    """A well-formed waveform in which the measured event never happens, as when the pump skips every pulse."""
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file of len(names) vectors against one time scale.
 
@@ -232,7 +236,7 @@ def edge_times(time, values, start, period, count, top=None):
                 done = completes[(completes > edge) & (completes <= until)]
                 found.append((done[0] if done.size else until) - edge)
     if not rises or not falls:
-        raise WaveError("no rising or falling edge between the 10 and 90 % levels")
+        raise NoEventError("no rising or falling edge between the 10 and 90 % levels")
     return max(rises), max(falls)
 
 
@@ -254,7 +258,7 @@ def dead_times(time, off, off_level, off_rising, on, on_level, on_rising, start,
         if one.size and other.size:
             found.append(other[0] - one[0])
     if not found:
-        raise WaveError(f"none of the {count} periods has both a turn-off and a turn-on edge")
+        raise NoEventError(f"none of the {count} periods has both a turn-off and a turn-on edge")
     return min(found), count - len(found)
 
 

@@ -281,11 +281,13 @@ def test_dcload_skips_periods_without_a_pulse(tmp_path, capsys):
     assert {"pg_fall_ns", "dead_on_ns", "dead_cp_ns", "drift_mv"} <= set(found)
 
 
-def test_dcload_without_any_pulse_fails(tmp_path, capsys):
-    print("dcload: with no MP pulse at all the MP dead times cannot be measured, the rest are still printed")
+def test_dcload_without_any_pulse_leaves_out_the_mp_figures(tmp_path, capsys):
+    print("dcload: with no MP pulse at all the MP figures are left out with their reason, the rest are printed")
     dcload_wave(tmp_path, 44, 40, skip=range(44))
-    assert post.main(["dcload", str(tmp_path)]) == 1
-    found = figures(capsys)
+    assert post.main(["dcload", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "dead_pn_ns: no figure, none of the 39 periods" in output
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
     assert "dead_pn_ns" not in found and "pg_rise_ns" not in found
     assert found["dead_on_ns"] == pytest.approx(4.3, abs=0.05)
     assert found["dead_skipped"] == 39
