@@ -25,7 +25,7 @@ build/tables/gmid.csv: tools/tables.py aurlock/spice.py
 	$(PYTHON) tools/tables.py
 
 # One bench at one corner, with the sign-off models and netlists
-$(BENCHES): deps
+$(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at $(AT)
 
 # Block benches with plain ngspice
@@ -34,7 +34,7 @@ blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/phases.sp --corner $(CORNER)
 
 # Block benches at the crossings of the ranges, recorded in doc/crossings.rst
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py --jobs 3
 
 # Project tests, then every sign-off configuration

@@ -22,9 +22,8 @@ XMS4P gon GO VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMS4N gon GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * VOUT detector
-* Until VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN, ready is low.
-* Phase B is then held off and the GO term bypassed, so phase A cannot wait on
-* an empty VOUT domain.
+* Until VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN, ready is low
+* and both phases are held off.
 XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
@@ -34,19 +33,16 @@ XMRN detn det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQP ready detn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMQN ready detn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* Precharge release latch, open while CKA is high
-* The release can only move in phase A, where MO is off and CKB is low, so it
-* cannot cut a phase short.
-XMLTN lat CKA ready VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMLTP lat ckan ready VIN sg13_hv_pmos w=1u l=0.4u ng=1
+* Precharge release latch, open while CLK is low
+* CKB is low whenever CLK is low, so a release cannot start a runt phase B.
+XMLTN lat clkn ready VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLTP lat clkp ready VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMLIP latn lat VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMLIN latn lat VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLKP lk1 latn VIN VIN sg13_hv_pmos w=1u l=1u ng=1
-XMLKQ lat CKA lk1 VIN sg13_hv_pmos w=1u l=1u ng=1
-XMLKN lat ckan lk2 VSS sg13_hv_nmos w=1u l=1u ng=1
+XMLKQ lat clkn lk1 VIN sg13_hv_pmos w=1u l=1u ng=1
+XMLKN lat clkp lk2 VSS sg13_hv_nmos w=1u l=1u ng=1
 XMLKM lk2 latn VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XMLOP readyl latn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMLON readyl latn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Phase B enable, MC off and precharge released
 * Holding CKB low until the release keeps MP off while MC and MO precharge
@@ -56,11 +52,13 @@ XMB1Q gcok latn gcm VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XMB1N gcok gcn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMB1M gcok latn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* Phase A enable, MO off or precharge not released
-XMB2P gook gon VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMB2Q gook readyl VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMB2N gook gon gom VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMB2M gom readyl VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Phase A enable, MO off and precharge released
+* MN stays off during precharge too. CFB then floats, CF takes no charge and CFT
+* stays near VIN, so MO keeps its drive through the whole precharge.
+XMB2P gom gon VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMB2Q gook latn gom VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMB2N gook gon VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMB2M gook latn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Phase B gate, CKB = CLK and MN off and MC off
 XMP1P ckbn clkp VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -95,7 +93,6 @@ XCDN detn VSS cparasitic c=5f
 XCRD ready VSS cparasitic c=5f
 XCLT lat VSS cparasitic c=5f
 XCLN latn VSS cparasitic c=5f
-XCLR readyl VSS cparasitic c=5f
 XCB1 gcok VSS cparasitic c=5f
 XCB2 gook VSS cparasitic c=5f
 XCPB ckbn VSS cparasitic c=5f

@@ -37,7 +37,9 @@ XMGA2P ga2 ga1 VOUT VOUT sg13_hv_pmos w=10u l=0.4u ng=2
 XMGA2N ga2 ga1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XMGA3P GC ga2 VOUT VOUT sg13_hv_pmos w=40u l=0.4u ng=4
 XMGA3N GC ga2 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
-XMGA4 GC force VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Turns MC on over about 120 ns when force rises at 0.6 us of the supply ramp, so
+* that MO's well can follow CFT at -40 C.
+XMGA4 GC force VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1
 
 * Shifter for GO
 XMSB1 xb CKB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1

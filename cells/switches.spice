@@ -10,8 +10,8 @@ XMN CFB NG VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
 * MC, 29 Ohm at ss_cold with VSG = VIN only
 XMC CFT GC VIN wellc sg13_hv_pmos w=400u l=0.4u ng=40
 
-* MC well selector
-XMCA wellc CFT VIN wellc sg13_hv_pmos w=10u l=0.4u ng=2
+* MC well selector, XMCA wide to hold the well at VIN during the supply ramp
+XMCA wellc CFT VIN wellc sg13_hv_pmos w=40u l=0.4u ng=8
 XMCB wellc VIN CFT wellc sg13_hv_pmos w=10u l=0.4u ng=2
 
 * MC well, phase-gated
@@ -24,7 +24,9 @@ XMCD wellc GO CFT wellc sg13_hv_pmos w=10u l=0.4u ng=2
 XMO VOUT GO CFT wello sg13_hv_pmos w=360u l=0.4u ng=36
 
 * MO well selector
-XMOA wello VOUT CFT wello sg13_hv_pmos w=10u l=0.4u ng=2
+* XMOA is wide because it runs subthreshold when MC turns on at 0.6 us of the
+* supply ramp at -40 C, and the well must still follow CFT.
+XMOA wello VOUT CFT wello sg13_hv_pmos w=120u l=0.4u ng=24
 XMOB wello CFT VOUT wello sg13_hv_pmos w=10u l=0.4u ng=2
 
 * MO well, phase-gated

@@ -100,5 +100,7 @@ Clock phases
 
 Phase B (CKB) starts only after MN is off (NG low) and MC is off (GC high). Phase A (CKA) starts only after MP is
 off (MPON low) and MO is off (GO high). GC and GO swing in the VOUT domain and are read by VIN-supplied gates.
-Until VOUT has precharged through MC and MO, a VOUT detector in clkgen bypasses the GC and GO terms, so start-up
-cannot hang on an empty VOUT domain.
+While VOUT is empty, GC and GO stay low and MC and MO precharge VOUT from VIN. Both phases are held off during
+that time, so MP never shorts CF through MC and MN never pulls CFT down. A VOUT detector in clkgen ends the
+precharge once VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN. Its output passes through a latch that
+is transparent only while CLK is low, where CKB is low, so the release cannot cut a phase short.

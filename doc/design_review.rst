@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They
 worked cases by hand at the worst corner and reported the faults below, each with its failing case. A second
-reading of the plan added R11 to R13, and a review of the changed driver and clock generator added R14 to R18. The fixes are in the circuits, and the last column names the row of the
+reading of the plan added R11 to R13, and a review of the changed driver and clock generator added R14 to R18.
+R19 to R30 come from a review of the first transistor-level circuit. The fixes are in the circuits, and the last column names the row of the
 sign-off configuration that covers each case. Where that row is still pending, its value and reason are in
 ``signoff/pending``.
 
@@ -129,8 +130,86 @@ sign-off configuration that covers each case. Where that row is still pending, i
        phases.
      - start-up risk
      - Shown in the start-up run at tt with no load, where a CKB pulse of about 1.5 ns at the release counts
-       as one missed cycle. Not fixed yet. The release is to be taken through a latch enabled by CKA.
-     - ``missed_startup`` (pending)
+       as one missed cycle. The release now passes through a latch that is transparent only while CLK is
+       low, where CKB is low. CKA was the planned enable, but CKA no longer runs during precharge.
+     - ``missed_startup``
+
+   * - R19
+     - ss_cold at 1 mA. The compensation zero sat at 133 kHz, so the output settled with a tail of 1.1 to 1.4 us
+       that fell into the dcload, psrr and loop windows.
+     - wrong figures, rejection margin
+     - The nulling resistor and the Miller capacitor were resized for a zero near 0.55 MHz, and every
+       steady-state bench prints its own drift.
+     - ``dcload_settled``, ``psrr_settled``, ``loop_settled``, ``supply_rejection``, ``loop_phase_margin``
+   * - R20
+     - Every corner. MP runs in triode in phase B, so the pump is a resistance-mode plant whose gain moves
+       from 0.95 MHz to 3.5 MHz of crossover at ff_hot and whose supply feed-through at 1.45 V is large.
+     - rejection, margin and load step
+     - The amplifier's input pair lost its degeneration and the V-to-I gained a bleed, so the gain at light
+       load and at the low supply rose while the margin at the highest plant gain held.
+     - ``loop_phase_margin``, ``supply_rejection``, ``step_deviation`` at every corner, and the crossings
+   * - R21
+     - ss_cold. vsg_full was read at a forced 60 uA, while the amplifier's clamp stops IERR near 50 uA, and
+       the clamp was 2.1 to 3 times the full-load need.
+     - wrong figure, margin
+     - The driver bench now takes IERR from the amplifier and V-to-I at their clamp and prints it. The clamp's
+       replica is a quarter of the V-to-I.
+     - ``driver_full_drive``, ``startup_peak``
+   * - R22
+     - ss_cold at 1 mA. During precharge MP and MC shorted CF in every phase B, 7 to 9 mA from the supply.
+     - margin, supply sag at the release
+     - Phase B is enabled only once MC is off and the precharge is released, so MP stays off during
+       precharge.
+     - startup at every corner, ``missed_startup``
+   * - R23
+     - ff_hot with no load. The amplifier wound up on its clamp and VOUT overshot to 3.08 V.
+     - start-up peak and device voltage
+     - A ceiling two diodes below VIN stops the first stage before the second stage turns off.
+     - ``startup_peak``, ``device_voltage``, ``vout_low`` at ff_hot with no load
+   * - R24
+     - settle_us took its band about the last cycle average of its own window, so a slow tail read as settled.
+     - a failing row read as met
+     - The final level comes from a later interval, which must itself be still within 0.1 %.
+     - ``step_settling``, with the known-answer tests of a slow tail and of a still-moving output
+   * - R25
+     - rejection_db fitted the tone over two periods from its start, so a drift passed for rejection.
+     - a failing row read as met
+     - Offset, slope and tone are fitted together over one tone period, on cycle averages, and a drift larger
+       than the supply tone fails the run.
+     - ``supply_rejection``, with known-answer tests for drift in both directions
+   * - R26
+     - The tests passed with the missed-cycle tests joined by "and", with the on-level tolerance doubled, with
+       only the first load edge judged, with the pre-step level taken as final and with the last unity-gain
+       crossing taken.
+     - tests that could not fail
+     - Known-answer cases through the post scripts for each: a cycle that fails only the swing test and one
+       that fails only the on-level test, PG 0.15 V off VON, the worse dip on the second edge, a new final
+       level, the first unity crossing.
+     - the project's tests
+   * - R27
+     - A cycle counted as good when PG fell 0.26 V to a VON 0.26 V below VIN, with no MP current.
+     - a missed cycle read as good
+     - On the driver bench a cycle is also missed when MP's phase-B charge is under half the median of the
+       cycles around it.
+     - ``driver_missed``, ``missed_mismatch``, ``driver_never_misses``
+   * - R28
+     - An edge whose 90 % crossing fell in the next period was dropped.
+     - a failing row read as met
+     - Each edge is followed up to the next opposite crossing, and one that never completes gets that whole
+       window.
+     - ``pgate_rise``, ``pgate_fall``, with known-answer tests
+   * - R29
+     - No steady-state bench checked that it had settled, so a drift read as deviation or as a loop crossing.
+     - wrong figures
+     - dcload, psrr, loadstep and loop print the drift between the first and last ten cycle averages, held to
+       1 mV by a project row.
+     - ``dcload_settled``, ``psrr_settled``, ``loadstep_settled``, ``loop_settled``
+   * - R30
+     - CI took 73 minutes on 8 cores against 30, with the step pinned at 100 ps.
+     - CI time
+     - Every bench has a 1 ns largest step, the supply tone is fitted over one period, and the settling was
+       shortened by count where the drift rows allow.
+     - the CI time recorded in the README
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

@@ -111,3 +111,106 @@ Missed cycles at the end of the supply ramp
    was still precharging near 1 V, so the on-level switch, whose gate swings to VOUT, had about 0.7 V of drive
    and PG reached VON only after CKB had fallen. A second on-level switch, gated by a VIN-domain copy of the same
    set and clear terms, now carries PG during precharge, and the start-up run at tt misses no cycle.
+
+Start-up sequence
+-----------------
+
+Flying capacitor shorted during precharge
+   At ss_cold with 1 mA the supply delivered 7 to 9 mA on average and 13.5 mA at peak between 0.9 and 1.3 us,
+   about four times the full-load input current. The precharge bypass let CKB run while MC and MO were held on,
+   so MP and MC shorted CF in every phase B. Phase B is now enabled only once MC is off and the precharge is
+   released, so CKB stays low and MP stays off while MC and MO precharge VOUT.
+
+Runt CKB pulse at the release
+   At tt with no load a CKB pulse of about 1.5 ns just after CLK rose counted as one missed cycle, because the
+   precharge release was asynchronous. The release now passes through a latch that is transparent only while
+   CLK is low, where CKB is low, so it cannot cut a phase short. The latch was first enabled by CKA, but CKA no
+   longer runs during precharge (see the next note), so it could never have opened.
+
+MN pulled CFT down during precharge
+   At ss_cold with 1 mA, CKA kept running during precharge, so MN pulled CFB to zero in every cycle and dragged
+   CFT down to about 0.2 V. MO, whose only drive is CFT while GO is low, then stopped feeding VOUT, and each
+   cycle put a fast edge on CFT. Phase A is now enabled only after the release too, so CFB floats, CF takes no
+   charge and CFT stays near VIN. VOUT at 1.0 us rose from 0.49 V to 0.57 V.
+
+Cycles without an MP pulse after the supply ramp
+   With MP held off during precharge, the start-up bench counts the cycles of the precharge as missed, because
+   it counts from the end of the 1 us ramp. At ss_cold with 1 mA the precharge through MC and MO cannot follow
+   the ramp, because both switches are below threshold until VIN passes about 1 V at -40 C. At 1.0 us VIN is
+   1.444 V and VOUT only 0.49 V. Four attempts were recorded, each on the start-up bench on schematic
+   transistors with 1 ns steps.
+
+   #. Release latch and MP held off, detector ratio 4 to 1: 7 missed at ss_cold with 1 mA (the first seven
+      counted cycles), 1 at tt with no load.
+   #. Detector ratio 16 to 1, so the release comes earlier: 5 at ss_cold with 1 mA, 1 at tt with no load.
+   #. IERR held at zero through a run signal with CKB running: 6 at ss_cold and 2 at tt. PG could not reach VON
+      near VIN because the on-level switch has only VIN or an empty VOUT as gate drive. Reverted.
+   #. Detector ratio 32 to 1 (offset 0.33 V at ss_cold, 0.41 V at tt, 0.56 V at ff_hot): 3 at ss_cold with no
+      load, 4 with 1 mA, 1 at tt with 1 mA, 0 at ff_hot.
+   #. MN held off during precharge as well (the previous note): 2 at ss_cold with no load, 4 with 1 mA, 1 at tt
+      with 1 mA.
+
+   The row stays pending with the last figures. At ss_cold with 1 mA the precharge starts at 0.60 us (VIN
+   0.87 V) and the release comes at 1.175 us, when VOUT reaches 1.18 V. That takes about 1.2 nC into COUT and
+   0.3 nC of load, 2.6 mA on average, and the precharge current peaks at about 4.8 mA between 1.0 and 1.1 us.
+   A release before the first counted phase B would need about 3.5 mA on average from 0.6 us, while MC and MO
+   in series give under 1 mA below a VIN of 1.1 V. Only a separate precharge switch from VIN to VOUT, with its
+   own well selector, could do that.
+
+40 MHz at full load held near 1.1 V
+   With the release latch the pump no longer lifts VOUT at 40 MHz with 1 mA, at ss_cold and at ff_hot (VOUT
+   about 1.13 V and 1.21 V, against 51 missed cycles but regulation at ss_cold before). After the release CKB
+   waits about 8 ns for NG and GC, and CKA about 10 ns for MPON, so phase A lasts about 3 ns. The level
+   shifter, supplied from a VOUT of 1.1 V, cannot pull GC down in that time, so MC never turns on, and the
+   detector re-enters precharge every 0.6 us. The row is a stretch row. Three attempts on the start-up bench at
+   ss_cold with 1 mA (60 cycles) gave no lift.
+
+   #. A faster level shifter (PMOS 2 um, NMOS 8 um, GC and GO from two stages): the driver's flip fell from
+      14.5 to 6.7 ns, but 58 of 60 cycles were missed, and GO turned MO on early, which raised the well
+      forward bias.
+   #. A larger shifter (4 and 16 um, GC's last stage 80 and 40 um): GC rose in 3.6 ns instead of 5.5 ns, and
+      59 of 60 were missed.
+   #. NAND4 phase gates fed by GC, GO and the latch directly, without two sense stages: 60 of 60 missed.
+
+   Each 25 ns cycle is spent in serial waits (CKA off to GC high 4 to 5.5 ns, GC sense to CKB 2.7 ns, CKB to
+   PG fall 5.5 ns, CKB off to PG rise 5.5 ns, MPON to CKA 3.3 ns), which leaves about 5 ns of MP on and 2 to
+   3 ns of MN with MC on.
+
+Well forward bias at the release
+   At ss_cold the well of MO read 0.442 V forward, because lsout pulled GC from about 0.44 V to zero in 20 ns
+   when the precharge began at 0.61 us, MC turned on abruptly, CFT jumped from 0.21 to 0.83 V and MO's well
+   selector, barely on at -40 C, lagged. GC's pull-down is now 1 um by 1.5 um, so MC turns on over about
+   120 ns, and the selector XMOA is 120 um wide (XMCA 40 um). The figure is 0.387 V at ss_cold. Four attempts
+   before that did not hold.
+
+   #. Pull-downs of GC and GO at 1 um by 4 um: GC stayed near 0.4 V and MC half on, 0.424 V.
+   #. Both pull-downs at 1 um by 1.5 um and both MO selectors 40 um: 0.394 V, but the weak GO pull-down let GO
+      couple up to 0.31 V and took drive from MO.
+   #. XMOC at 40 um: 0.403 V at 2.5 us in normal pumping, because GO falls before CFT rises and the wide XMOC
+      pulls the well toward CFT while VOUT is higher.
+   #. GC's pull-down at 1 um by 2 um: 0.382 V, with one more missed cycle at ss_cold with no load.
+
+Amplifier winds up on its clamp
+   At ff_hot with no load VOUT overshot to 3.08 V in start-up, because the clamp held EAO while the Miller
+   capacitor went on integrating and the first stage sat near VIN. A ceiling of two diodes below VIN now stops
+   the first stage before the second stage turns off. The overshoot fell to 2.97 V, still above the 2.9 V row.
+
+Clamp set far above the need
+   The clamp stopped IERR at 2.1 times the full-load need at ss_cold and about 3 times at ff_hot, which fed
+   the start-up overshoot. The clamp's V-to-I replica is now a quarter of the V-to-I, 11.5 uA, so the clamp
+   moves by about 10 % over the corners.
+
+Stalled time step in the supply-rejection bench
+   psrr at ss_cold with 0.1 mA stopped with "timestep too small" at node vin at 2.36 us, at a CKB edge of the
+   extracted driver. The same deck ran through with reltol at 1e-4 at 2.5 times the CPU time, and with a 10 GOhm
+   shunt on every node (rshunt) at the same CPU time. The shunt is now a simulator option of every sign-off
+   run and of the block benches.
+
+Measurements
+------------
+
+No figure at a pulse-skipping point
+   dcload at ff_hot with no load gave no figure at all, although the deck printed vout_min = 2.272 V, because
+   the dead-time measurement stopped on periods without an MP edge. Periods without an edge are now skipped and
+   counted, and a figure whose event never happens in the window is left out with its reason, so that row reads
+   as not measured while the output figures stand.

@@ -22,7 +22,8 @@ def main():
         return 1
 
     # Keep row, limit, worst value, unit, where it was found and status
-    print(f"Worst point of each row in {args.run}, on schematic transistors.\n")
+    print(f"Worst point of each row in {args.run}, on schematic transistors with the P-channel driver "
+          f"extracted from its layout.\n")
     print("| Row | Limit | Worst | Unit | Where | Status |")
     print("|---|---|---|---|---|---|")
     for line in lines[2:]:
