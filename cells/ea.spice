@@ -29,22 +29,25 @@ XCC xz EAO cap_cmim w=81u l=81u
 
 * First-stage ceiling, two diodes below VIN
 * x may rise only until the second stage is nearly off, so the Miller cap cannot wind up
-* while the output clamp holds EAO. D1 runs at XM6's density at 0.5 uA, and the ceiling
-* device leaks about 0.2 uA into the first stage in normal operation.
-XMD1 d1 d1 VIN VIN sg13_hv_pmos w=128u l=0.4u ng=16
+* while the output clamp holds EAO. D1 runs at 1/10 of XM6's density, so at the fast corner
+* x stops close above its working level and the amplifier leaves the clamp within 0.1 us.
+* The ceiling device then leaks a few microamperes into the first stage at the fast corner,
+* which moves VOUT by about -9 mV there.
+XMD1 d1 d1 VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 XMD2 d2 d2 d1 VIN sg13_hv_pmos w=20u l=0.4u ng=2
 XMDS d2 iea VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMXC VSS d2 x VIN sg13_hv_pmos w=40u l=0.4u ng=4
 
-* V-to-I replica at 1/4 scale, 11.5 uA, its gate sits where IERR reaches the clamp
-* The replica current is the difference of two mirrors, so it is kept large against the
-* level shift's 5 uA and the clamp moves by only about 10 % over the corners.
+* V-to-I replica at 1/4 scale, 15 uA, its gate sits where IERR reaches the clamp
+* The clamp is 45 uA at ss_cold, 1.7 times the 26 uA that the extracted driver needs there at
+* full load. Near the clamp the follower already takes part of EAO's sink and halves the
+* amplifier's gain, which cost the rejection at the slow corner. It is 53 uA at ff_hot.
 XRK1 VIN k1 VSS rppd w=2u l=57u
 XRK2 k1 k2 VSS rppd w=2u l=57u
 XRK3 k2 k3 VSS rppd w=2u l=57u
 XRK4 k3 ksrc VSS rppd w=2u l=57u
-XMK kg kg ksrc ksrc sg13_hv_pmos w=30u l=0.6u ng=3
-XMKS kg iea VSS VSS sg13_hv_nmos w=33u l=2u ng=3
+XMK kg kg ksrc ksrc sg13_hv_pmos w=40u l=0.6u ng=4
+XMKS kg iea VSS VSS sg13_hv_nmos w=44u l=2u ng=4
 
 * Level shift by one NMOS VGS at the clamp's own current density
 XMPS kp iea VSS VSS sg13_hv_nmos w=10u l=2u ng=1

@@ -193,12 +193,39 @@ Well forward bias at the release
 Amplifier winds up on its clamp
    At ff_hot with no load VOUT overshot to 3.08 V in start-up, because the clamp held EAO while the Miller
    capacitor went on integrating and the first stage sat near VIN. A ceiling of two diodes below VIN now stops
-   the first stage before the second stage turns off. The overshoot fell to 2.97 V, still above the 2.9 V row.
+   the first stage before the second stage turns off. With a first diode of 128 um the overshoot fell only to
+   2.97 V, because at ff_hot the ceiling let the first stage rise about 0.3 V above its working level, and
+   the amplifier took 460 ns to leave the clamp. With the first diode at 8 um the ceiling sits just above the
+   working level, the amplifier leaves the clamp in about 94 ns at ff_hot (regulator bench), and the peak is
+   2.887 V. The ceiling now leaks a few microamperes into the first stage at ff_hot, which moves VOUT by
+   about -9 mV there. Diodes of 32 um and 16 um gave peaks of 2.935 V and 2.914 V. With IERR at zero from a
+   VOUT of 2.79 V, VOUT still rises to 2.93 V over about 0.3 us, which points at the slow recovery of VON in
+   the driver.
 
 Clamp set far above the need
    The clamp stopped IERR at 2.1 times the full-load need at ss_cold and about 3 times at ff_hot, which fed
-   the start-up overshoot. The clamp's V-to-I replica is now a quarter of the V-to-I, 11.5 uA, so the clamp
-   moves by about 10 % over the corners.
+   the start-up overshoot. The clamp's V-to-I replica is now a quarter of the V-to-I, so the clamp moves by
+   about 15 % over the corners. At 33 uA (ss_cold) it left MP only 1.078 V of source-gate voltage on the
+   driver bench, under the 1.15 V of the switch resistance budget, and it is now 45 uA there.
+
+Rejection lost with the extracted driver
+   At ss_cold with 1 mA the same psrr deck gave 21.6 dB with the schematic driver and 8.75 dB with the extracted
+   one. The extracted driver needs 26.1 uA of IERR at full load there, against 22.5 uA, close to the clamp at
+   33 uA. Near the clamp its follower already takes part of EAO's sink, and the amplifier's gain at 100 kHz in
+   the pump measured 500 uA/V against 990 uA/V on the regulator bench. The loop gain at 100 kHz was 7.2, with
+   a crossover near 0.75 MHz. Three attempts on the loop did not help.
+
+   #. A smaller Miller capacitor with a larger nulling resistor: 10.74 dB, and the phase margin at ff_hot with
+      1 mA fell to 41.7 degrees, because the smaller capacitor lowers the second pole.
+   #. A narrower V-to-I resistor (regulator bench): the gain rose almost as much at the fast corners, and the
+      clamp ran to 66 uA at ss_cold and 142 uA at ff_hot.
+   #. A wider input pair, two and four times: the ratio of the slow to the fast corner's gain did not improve,
+      and the estimated margin fell to 39 and 29 degrees.
+
+   The clamp's replica current was then raised by a third, so the clamp is 45 uA at ss_cold and 53 uA at
+   ff_hot. Rejection rose to 13.27 dB at ss_cold with 1 mA, MP's source-gate voltage at the clamp rose from
+   1.078 V to 1.171 V there, and the start-up peak at ff_hot with no load rose from 2.887 V to 3.011 V. The
+   rejection row stays pending.
 
 Stalled time step in the supply-rejection bench
    psrr at ss_cold with 0.1 mA stopped with "timestep too small" at node vin at 2.36 us, at a CKB edge of the
@@ -214,3 +241,9 @@ No figure at a pulse-skipping point
    the dead-time measurement stopped on periods without an MP edge. Periods without an edge are now skipped and
    counted, and a figure whose event never happens in the window is left out with its reason, so that row reads
    as not measured while the output figures stand.
+
+Load step on a falling output
+   With 0.1 mA from 3 us, the load-step bench at ff_hot drifted by 189 mV over the 2 us before the first edge,
+   because the start-up overshoot falls at only about 0.1 V/us at that load. The bench now holds the full load
+   through start-up and eases it to 0.1 mA between 2.5 and 3 us, and the drift before the first edge is
+   -0.30 mV (step deviation 4.98 %).

@@ -66,33 +66,22 @@ load, where the pump skips cycles and the dead-time measurement stops on periods
 
 ## CPU time
 
-Each sign-off run is one ngspice process on one core. The figures below are the CPU time of one run of each
-bench at tt, read off the ngspice processes every 20 s during the sweep above, while eight runs shared the 8 cores.
+Each sign-off run is one ngspice process on one core, with a 1 ns largest time step. The figures below are
+the CPU time of one run of each bench at tt, read off the ngspice processes every 20 s during the CI run named
+under Results, while eight runs shared the 8 cores.
 
-| Bench | Simulated time | CPU time at tt |
-|---|---|---|
-| startup | 11 us (1 us ramp, 200 cycles) | 667 s |
-| dcload | 8 us | 496 s |
-| psrr | 26 us | 1399 s |
-| loadstep | 13 us | 631 s |
-| loop | 11 us | 607 s |
-| pdrv | 11.5 us | 531 s |
+CPU_TABLE
 
-The steady-state benches start the pump from zero and wait for it to settle before they measure. To keep the
-whole sign-off run near its 30-minute aim on 8 cores, the settling was shortened by count: dcload and psrr
-measure after 6 us (120 cycles), loop after 7 us, and the load step comes at 6 us and returns at 9.5 us. The
-counted windows themselves (200 cycles, 40 cycles, two tone periods, one 4 us loop window) are as defined in the
-architecture.
+The steady-state benches start the pump from zero and wait for it to settle before they measure: dcload and
+psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 6 us. Each of them prints the drift
+of its own window, which a project row holds to 1 mV. The supply tone is fitted over one period.
 
-The sweep of every row point (69 runs, the fault not included) took about 95 minutes of wall time on 8 cores,
-so a whole sign-off run with the anti-deadlock fault takes about 100 minutes. That is three times the 30-minute aim.
-A pump cycle costs 2.3 s of CPU when the start-up bench runs alone at tt and about 3 s when eight runs share
-the cores, three to four times the 0.8 s that the plan assumed, and the mismatch runs of
-dcload (10) and pdrv (20) and the six psrr runs of 26 us take most of it.
+CI_TIME
 
 ## Set-up
 
-You need ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest, and
+You need ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, gdstk and pytest (`make deps` installs the Python packages), and
 `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -101,11 +90,25 @@ Run the whole pump at the typical corner (start-up from zero at 1 mA):
 
     make startup CORNER=tt AT=iload=1e-3
 
-Run the tests (the project's own tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the project's own tests, the driver's layout, then `signoff run` on every configuration in
+`signoff/`):
 
     make test
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+
+## The drawn driver
+
+The P-channel driver and its anti-deadlock block are drawn by `layout/pdrv.py` (`make layout`), a gdstk script
+that places the kit's PCells, made one at a time through KLayout, in a PMOS row and an NMOS row with their
+routing channels between. The latch's cross-coupled pair and clamp pair each share one PCell with dummies on
+either side, and the two pulse mirrors are interleaved about their reference (ABBA), so that all three share a
+centroid. It writes build/gds/pdrv.gds, 274.6 by 114.3 um, which is not committed. `signoff/pdrv.toml` holds it
+to DRC, LVS and its extraction, and `signoff/aurlock.toml` simulates every bench with the extracted driver
+(capacitance only) and the other blocks as schematics. A planted slip in the layout, the cross pair's drains
+swapped, must fail LVS. The picture below was made by `layout/picture.py` (KLayout) from that layout.
+
+![Drawn P-channel driver](doc/pdrv_layout.png)
 
 ## Layout of the project
 
@@ -115,9 +118,12 @@ CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 | benches/ | the sign-off benches startup, dcload, psrr, loadstep, loop and pdrv |
 | benches/blocks/ | block benches for design work, run with `tools/runbench.py` |
 | aurlock/ | corner set-up for ngspice, waveform measurements and the bench figures |
-| tools/ | the gm/ID and delay table generator, the block bench runner |
+| layout/ | the driver's layout script, its PCell helper and its picture |
+| tools/ | the gm/ID and delay table generator, the block bench runner, the crossings and loop-gain tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, test inputs in tests/cases, planted faults in tests/faults |
 
 `make tables` writes the gm/ID and delay tables into build/tables (they are generated, not committed).
-`make blocks CORNER=ss_cold` runs the block benches at one corner.
+`make blocks CORNER=ss_cold` runs the block benches at one corner. `make crossings` runs each block's shortest
+bench at the crossings of the ranges (slow and cold at the highest supply, fast and hot at the lowest, and
+passives at the opposite extreme of the MOS corner) and writes doc/crossings.rst.
