@@ -61,13 +61,16 @@ def startup(folder):
 
 
 def low_charge_flags(charges, neighbours=5, floor=0.01):
-    """Flag the cycles whose charge is under half the median of the cycles around them.
+    """Flag the cycles whose charge is under half of what the cycles around them predict.
 
-    IERR ramps through the counted cycles, so each cycle is held against the median of the five cycles on
-    either side (neighbours), over which IERR moves by a few per cent, and not against the whole ramp's median,
-    which the cycles at the foot of the ramp would all miss.  There MP is meant to be off (R5), so a cycle
-    whose neighbourhood carries under floor times the median cycle's charge is left to the other two tests.
-    A cycle without a complete phase is flagged.
+    IERR ramps through the counted cycles, so each cycle is held against the five cycles on either side
+    (neighbours), itself left out, and not against the whole ramp's median, which the cycles at the foot of
+    the ramp would all miss.  The prediction is the smaller of the neighbours' median and a straight line
+    fitted through them.  The median alone flags the foot of the ramp, where the charge rises through zero from
+    a slightly negative floor, and the line alone flags the knee where MP leaves subthreshold and its charge
+    grows twentyfold within five cycles.  Below the knee MP is meant to be off (R5), so a cycle whose
+    prediction is under floor times the median cycle's charge is left to the other two tests.  A cycle
+    without a complete phase is flagged.
     """
     count = charges.size
     flags = ~np.isfinite(charges)
@@ -76,12 +79,16 @@ def low_charge_flags(charges, neighbours=5, floor=0.01):
     overall = float(np.nanmedian(charges))
     if overall <= 0:
         raise wave.WaveError("the median cycle carries no charge in phase B")
+    cycles = np.arange(count)
     for k in range(count):
         if flags[k]:
             continue
-        around = charges[max(0, k - neighbours):k + neighbours + 1]
-        local = float(np.nanmedian(around))
-        flags[k] = local >= floor * overall and charges[k] < 0.5 * local
+        around = (np.abs(cycles - k) <= neighbours) & (cycles != k) & np.isfinite(charges)
+        if np.sum(around) < 2:
+            continue
+        _, line = np.polyfit(cycles[around] - k, charges[around], 1)
+        level = min(float(np.median(charges[around])), float(line))
+        flags[k] = level >= floor * overall and charges[k] < 0.5 * level
     return flags
 
 

@@ -48,10 +48,11 @@ Blocks
      - rhigh divider, FB = 0.48 VOUT, feed-forward capacitor across the upper leg
    * - ea
      - VIN VSS VREF FB EAO IEA
-     - two-stage Miller amplifier, NMOS input pair, output clamped to the V-to-I's range
+     - two-stage Miller amplifier, NMOS input pair, first-stage ceiling against wind-up, output clamped at
+       45 to 53 uA of IERR through a quarter-scale replica of the V-to-I
    * - vi
      - VIN VSS EAO IERR
-     - PMOS follower with rppd to VIN and one NMOS mirror, IERR limited near 1.3 times full load
+     - PMOS follower with rppd to VIN, a bleed on the mirror diode, and one NMOS mirror
    * - pdrv
      - VIN VSS VOUT CKB IERR PG MPON ILAT IBUF IADL
      - on-level generator, latch with its anti-deadlock block, output stage, MP's state MPON

@@ -247,3 +247,24 @@ Load step on a falling output
    because the start-up overshoot falls at only about 0.1 V/us at that load. The bench now holds the full load
    through start-up and eases it to 0.1 mA between 2.5 and 3 us, and the drift before the first edge is
    -0.30 mV (step deviation 4.98 %).
+
+Charge test at the foot of the ramp
+   In the CI run of 2026-12-23, samples 11 and 18 of the driver's mismatch run each read one missed cycle by the
+   phase-B charge test alone. The flagged cycle was where MP's charge crosses zero at the foot of the IERR ramp
+   (0.001 pC against a median of its neighbours of 0.006 pC). A straight line through the neighbours in place
+   of their median cleared those cycles but flagged the knee where MP leaves subthreshold, where the charge
+   grows twentyfold in five cycles. Each cycle is now held against the smaller of the two predictions, and the
+   twenty waveforms of that run read 0, with known-answer tests for both shapes.
+
+Load eased off during start-up at ss_cold
+   In the same CI run the load-step bench drifted by 30.3 mV before the first edge at ss_cold, because the load
+   was eased from 1 mA to 0.1 mA at 2.5 to 3 us while VOUT was still rising, and the output overshot to 2.71 V.
+   Easing it over 3.5 to 4.5 us with the first edge at 7 us left -1.025 mV at ss_cold and 1.586 mV at ff_hot.
+   With the first edge at 7.5 us ss_cold reads -0.082 mV (step deviation 4.00 %); ff_hot has not been run with
+   that bench yet.
+
+Anti-deadlock fault lost with the extracted driver
+   The planted slip that disconnects the anti-deadlock pulse is a patch to the driver's schematic. Once every
+   bench simulated the extracted driver, the patch no longer reached the simulated netlist, and under a fault
+   the pdrv bench could not read VON, an unlabelled net of the layout. The fault was not caught. It must be
+   moved into the layout script.

@@ -368,6 +368,30 @@ def test_pdrv_charge_follows_the_ramp(tmp_path, capsys):
     assert figures(capsys)["missed_charge"] == 1
 
 
+def test_pdrv_charge_from_a_negative_floor(tmp_path, capsys):
+    print("pdrv: a charge that rises linearly through zero from a negative floor misses nothing, a dip on it does")
+    ramp = {k: -20e-6 + 40e-6 * k for k in range(100)}
+    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
+    assert post.main(["pdrv", str(tmp_path)]) == 0
+    assert figures(capsys)["missed_charge"] == 0
+    ramp[30] *= 0.4
+    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
+    assert post.main(["pdrv", str(tmp_path)]) == 0
+    assert figures(capsys)["missed_charge"] == 1
+
+
+def test_pdrv_charge_through_a_sharp_knee(tmp_path, capsys):
+    print("pdrv: a charge that grows twentyfold in five cycles off a flat floor misses nothing, a dip after it does")
+    ramp = {k: 20e-6 * min(150.0, 1.6 ** max(0, k - 40)) for k in range(100)}
+    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
+    assert post.main(["pdrv", str(tmp_path)]) == 0
+    assert figures(capsys)["missed_charge"] == 0
+    ramp[60] *= 0.4
+    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
+    assert post.main(["pdrv", str(tmp_path)]) == 0
+    assert figures(capsys)["missed_charge"] == 1
+
+
 def test_pdrv_floor_drive_and_clamp(tmp_path, capsys):
     print("pdrv: 20 uA at zero IERR, PG at 0.3 V under a 1.5 V supply at full IERR, 50 uA of clamp current")
     driver_wave(tmp_path, 20, pdrv=True)
