@@ -189,8 +189,8 @@ sign-off configuration that covers each case. Where that row is still pending, i
    * - R27
      - A cycle counted as good when PG fell 0.26 V to a VON 0.26 V below VIN, with no MP current.
      - a missed cycle read as good
-     - On the driver bench a cycle is also missed when MP's phase-B charge is under half the median of the
-       cycles around it.
+     - On the driver bench a cycle is also missed when MP's phase-B charge is under half of what the
+       cycles around it predict (the smaller of their median and a line through them).
      - ``driver_missed``, ``missed_mismatch``, ``driver_never_misses``
    * - R28
      - An edge whose 90 % crossing fell in the next period was dropped.
