@@ -80,3 +80,16 @@ def read_table(path):
     if not rows:
         raise ValueError(f"{path} holds no data")
     return rows
+
+
+def figures(text):
+    """Every 'name = number' line of a run's output."""
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                continue
+    return found

@@ -356,37 +356,22 @@ def test_pdrv_missed_by_charge(tmp_path, capsys):
     assert found["missed_on"] == 0
 
 
-def test_pdrv_charge_follows_the_ramp(tmp_path, capsys):
-    print("pdrv: a charge that rises from the floor to full over the ramp misses nothing, a dip on it does")
-    ramp = {k: 20e-6 + 3e-3 * min(1, max(0, k - 10) / 60) ** 2 for k in range(100)}
-    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
-    assert post.main(["pdrv", str(tmp_path)]) == 0
-    assert figures(capsys)["missed"] == 0
-    ramp[40] *= 0.4
-    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
-    assert post.main(["pdrv", str(tmp_path)]) == 0
-    assert figures(capsys)["missed_charge"] == 1
+RAMPS = {
+    "from the floor to full": (lambda k: 20e-6 + 3e-3 * min(1, max(0, k - 10) / 60) ** 2, 40),
+    "through zero from a negative floor": (lambda k: -20e-6 + 40e-6 * k, 30),
+    "through a twentyfold knee in five cycles": (lambda k: 20e-6 * min(150.0, 1.6 ** max(0, k - 40)), 60),
+}
 
 
-def test_pdrv_charge_from_a_negative_floor(tmp_path, capsys):
-    print("pdrv: a charge that rises linearly through zero from a negative floor misses nothing, a dip on it does")
-    ramp = {k: -20e-6 + 40e-6 * k for k in range(100)}
+@pytest.mark.parametrize("shape", list(RAMPS))
+def test_pdrv_charge_follows_the_ramp(tmp_path, capsys, shape):
+    print(f"pdrv: a charge that rises {shape} misses nothing, a dip on it does")
+    rise, dip = RAMPS[shape]
+    ramp = {k: rise(k) for k in range(100)}
     driver_wave(tmp_path, 100, current=ramp, pdrv=True)
     assert post.main(["pdrv", str(tmp_path)]) == 0
     assert figures(capsys)["missed_charge"] == 0
-    ramp[30] *= 0.4
-    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
-    assert post.main(["pdrv", str(tmp_path)]) == 0
-    assert figures(capsys)["missed_charge"] == 1
-
-
-def test_pdrv_charge_through_a_sharp_knee(tmp_path, capsys):
-    print("pdrv: a charge that grows twentyfold in five cycles off a flat floor misses nothing, a dip after it does")
-    ramp = {k: 20e-6 * min(150.0, 1.6 ** max(0, k - 40)) for k in range(100)}
-    driver_wave(tmp_path, 100, current=ramp, pdrv=True)
-    assert post.main(["pdrv", str(tmp_path)]) == 0
-    assert figures(capsys)["missed_charge"] == 0
-    ramp[60] *= 0.4
+    ramp[dip] *= 0.4
     driver_wave(tmp_path, 100, current=ramp, pdrv=True)
     assert post.main(["pdrv", str(tmp_path)]) == 0
     assert figures(capsys)["missed_charge"] == 1

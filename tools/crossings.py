@@ -38,19 +38,6 @@ SHOWN = {
 }
 
 
-def figures(text):
-    """Every 'name = number' line of a run's output."""
-    found = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                continue
-    return found
-
-
 def extracted_tree(out):
     """A copy of the cells and benches with the driver as extracted from its layout."""
     print("crossings: extracting the drawn driver", flush=True)
@@ -80,7 +67,7 @@ def run_one(bench, corner, out, tree):
         text += posted.stdout
         failed = posted.returncode != 0
     print(f"crossings: {bench} at {corner} {'FAILED' if failed else 'done'}", flush=True)
-    return bench, corner, failed, figures(text)
+    return bench, corner, failed, spice.figures(text)
 
 
 def verdict(bench, corner, found):

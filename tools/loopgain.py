@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from aurlock import spice  # noqa: E402
+
 LINE = re.compile(r"^loop: (\S+) MHz \|T\| (\S+) phase (\S+) deg$")
 FOLDER = re.compile(r"^(tt|ss_cold|ff_hot)_iload_([0-9.e-]+)$")
 
@@ -18,14 +21,9 @@ def gains(folder):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"post loop failed in {folder}: {done.stderr.strip()}")
-    points, figures = [], {}
-    for line in done.stdout.splitlines():
-        found = LINE.match(line.strip())
-        if found:
-            points.append(tuple(float(word) for word in found.groups()))
-        elif " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
+    points = [tuple(float(word) for word in found.groups())
+              for found in (LINE.match(line.strip()) for line in done.stdout.splitlines()) if found]
+    figures = spice.figures(done.stdout)
     if not points or "fc_khz" not in figures or "pm_deg" not in figures:
         raise RuntimeError(f"post loop in {folder} printed no loop gain")
     return points, figures
