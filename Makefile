@@ -54,7 +54,7 @@ clean:
 # The P-channel driver bench with the anti-deadlock pulse disconnected, on a patched copy
 nopulse:
 	rm -rf build/nopulse && mkdir -p build/nopulse
-	cp -r cells benches build/nopulse/
+	cp -r cells benches layout build/nopulse/
 	cd build/nopulse && patch -p1 -s < ../../tests/faults/no_antideadlock.patch
 	$(PYTHON) tools/runbench.py build/nopulse/benches/pdrv.sp --corner $(CORNER) --out build/runs/nopulse_$(CORNER)
 	$(PYTHON) -m aurlock.post pdrv build/runs/nopulse_$(CORNER)

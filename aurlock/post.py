@@ -70,15 +70,17 @@ def low_charge_flags(charges, neighbours=5, floor=0.01):
     a slightly negative floor, and the line alone flags the knee where MP leaves subthreshold and its charge
     grows twentyfold within five cycles.  Below the knee MP is meant to be off (R5), so a cycle whose
     prediction is under floor times the median cycle's charge is left to the other two tests.  A cycle
-    without a complete phase is flagged.
+    without a complete phase is flagged, and so is every cycle when the median cycle carries no charge.
     """
     count = charges.size
     flags = ~np.isfinite(charges)
     if np.all(flags):
         raise wave.WaveError("no cycle has a complete phase B")
     overall = float(np.nanmedian(charges))
+
+    # A driver whose median cycle carries no charge has left MP off, so every cycle is missed
     if overall <= 0:
-        raise wave.WaveError("the median cycle carries no charge in phase B")
+        return np.ones(count, dtype=bool)
     cycles = np.arange(count)
     for k in range(count):
         if flags[k]:

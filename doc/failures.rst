@@ -260,11 +260,17 @@ Load eased off during start-up at ss_cold
    In the same CI run the load-step bench drifted by 30.3 mV before the first edge at ss_cold, because the load
    was eased from 1 mA to 0.1 mA at 2.5 to 3 us while VOUT was still rising, and the output overshot to 2.71 V.
    Easing it over 3.5 to 4.5 us with the first edge at 7 us left -1.025 mV at ss_cold and 1.586 mV at ff_hot.
-   With the first edge at 7.5 us ss_cold reads -0.082 mV (step deviation 4.00 %); ff_hot has not been run with
-   that bench yet.
+   With the first edge at 7.5 us the drift is -0.082 mV at ss_cold, 0.0075 mV at tt and -0.169 mV at ff_hot
+   (step deviation 4.00, 4.04 and 4.98 %), from signoff sim of the loadstep bench at each corner (schematic
+   with the extracted driver).
 
 Anti-deadlock fault lost with the extracted driver
    The planted slip that disconnects the anti-deadlock pulse is a patch to the driver's schematic. Once every
    bench simulated the extracted driver, the patch no longer reached the simulated netlist, and under a fault
-   the pdrv bench could not read VON, an unlabelled net of the layout. The fault was not caught. It must be
-   moved into the layout script.
+   the pdrv bench could not read VON, an unlabelled net of the layout. The fault was not caught. The patch now
+   makes the slip in the schematic and carries it into layout/pdrv.py (the pulse switches drawn onto tracks of
+   their own), so the patched layout still matches its schematic and the extracted driver runs without the
+   pulse. On that copy the pdrv bench at tt then stopped in its post, which refused a median cycle with no
+   phase-B charge. Such a driver has left MP off, so every cycle now counts as missed, with a known-answer test.
+   The post then read missed = 200 on that run's waveform (signoff sim of the pdrv bench at tt on a patched
+   copy, extracted driver).
