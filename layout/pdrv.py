@@ -174,6 +174,9 @@ VSS:0.8
 
 PORTS = "VIN VSS VOUT CKB IERR PG MPON ILAT IBUF IADL".split()
 
+# Label VON as well, because under a planted fault the benches reach only nets labelled in the top cell
+PROBED = ["von"]
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -425,7 +428,7 @@ def main():
             via(top, VIA3, x, ty)
             spans.setdefault(net, []).append(x)
 
-    # Join the drops of each net along its track, and label the ports
+    # Join the drops of each net along its track, and label the ports and probed nets
     right = max(upper.x, bottom.x) + 2.0
     pieces = {}
     for net, (ty, width) in tracks.items():
@@ -433,7 +436,7 @@ def main():
         x1 = right + 9.0 if net in ("VIN", "von", "VSS", "IADL") else max(x1, x0 + 2.0)
         box(top, M4, x0, ty - width / 2, x1, ty + width / 2)
         pieces.setdefault(ty, []).append((x0, x1, net))
-        if net in PORTS:
+        if net in PORTS + PROBED:
             top.add(gdstk.Label(net, (snap(x0 + 0.5), ty), layer=M4_LABEL[0], texttype=M4_LABEL[1]))
 
     # Stop where two nets planned onto one track meet

@@ -132,6 +132,19 @@ swapped, must fail LVS. The picture below was made by `layout/picture.py` (KLayo
 
 ![Drawn P-channel driver](doc/pdrv_layout.png)
 
+## Planted faults
+
+Each planted fault is a patch that sign-off applies to a copy of the project before it rebuilds and reruns the
+row that must catch it.
+
+| Patch in tests/faults | Configuration | Slip | Caught by |
+|---|---|---|---|
+| no_antideadlock.patch | signoff/aurlock.toml | the anti-deadlock pulse disconnected from the latch, in the driver's schematic and carried into its layout, so LVS still passes | driver_missed, pdrv bench at every corner |
+| pdrv_cross_swap.patch | signoff/pdrv.toml | the drains of the latch's cross pair swapped in the layout | LVS |
+
+`make nopulse CORNER=tt` runs the pdrv bench on the patched schematic with plain ngspice, to see the latch stall
+without the pulse.
+
 ## Layout of the project
 
 | Folder | Contents |
