@@ -27,7 +27,7 @@ the way.
 
 ## Results
 
-Worst point of each row in the CI run of 2026-12-23 (commit 114a841), on schematic transistors with the P-channel driver extracted from its layout.
+Worst point of each row in the CI run of 2026-12-24 (commit 80bfc4c), on schematic transistors with the P-channel driver extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -38,13 +38,13 @@ Worst point of each row in the CI run of 2026-12-23 (commit 114a841), on schemat
 | Lowest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at least 2.425 | 2.4722 | V | tt iload=0.001 sample 8 | met on the schematic |
 | Highest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at most 2.575 | 2.5237 | V | tt iload=0.001 sample 1 | met on the schematic |
 | Missed P-switch cycles in 200 at 20 MHz after start-up from zero | at most 0 | 4 | cycles | ss_cold iload=0.001 | missed on the schematic |
-| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, 20 mismatch samples, slow corner | at most 0 | 1 | cycles | ss_cold sample 11 | missed on the schematic |
+| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, 20 mismatch samples, slow corner | at most 0 | 0 | cycles | ss_cold sample 1 | met on the schematic |
 | Missed P-switch cycles in 200 at 40 MHz after start-up from zero (stretch) | at most 0 | 105 | cycles | ss_cold fclk=40000000.0 iload=0.001 | missed on the schematic (stretch) |
 | P-switch gate rise time, 10 to 90 % of its swing | at most 4 | 0.73238 | ns | ss_cold iload=0.001 | met on the schematic |
 | P-switch gate fall time, 10 to 90 % of its swing | at most 4 | 1.0703 | ns | ff_hot iload=0 | met on the schematic |
 | Rejection of a 20 mV, 100 kHz tone on the supply pin at the output (schematic transistors suffice) | at least 20 | 13.272 | dB | ss_cold iload=0.001 | missed on the schematic |
 | Rejection of a 20 mV, 100 kHz supply tone of 26 dB (stretch) | at least 26 | 13.272 | dB | ss_cold iload=0.001 | missed on the schematic (stretch) |
-| Cycle-averaged output deviation for a 0.1 to 1 mA load step and back, 10 ns edges, worst edge | at most 5 | 4.9758 | % | ff_hot | met on the schematic |
+| Cycle-averaged output deviation for a 0.1 to 1 mA load step and back, 10 ns edges, worst edge | at most 5 | 4.977 | % | ff_hot | met on the schematic |
 | Settling to 1 % after a 0.1 to 1 mA load step and back, worst edge | at most 3 | 1.5 | us | ff_hot | met on the schematic |
 | Efficiency at 1 mA, counting all power from the supply, bias and clock sources | at least 50 | 56.921 | % | ff_hot iload=0.001 | met on the schematic |
 | No-load supply current, including bias, clock and gate drive, from a transient | at most 600 | 554.35 | uA | tt iload=0 | met on the schematic |
@@ -63,24 +63,19 @@ Worst point of each row in the CI run of 2026-12-23 (commit 114a841), on schemat
 | Dead time from MC off to MP on | at least 0 |  | ns |  | not measured |
 | Drift of the output over the dcload window, the last ten of its 40 cycle averages less the first ten (signed) | at least -1, at most 1 | -9.6047 | mV | ff_hot iload=0 | missed on the schematic |
 | Drift of the output over the supply-rejection window with the fitted tone removed, the last ten cycle averages less the first ten (signed) | at least -1, at most 1 | 0.63102 | mV | ss_cold iload=0.001 | met on the schematic |
-| Drift of the output before the load step, the ten cycle averages that end at the first edge less the ten that begin 2 us before it (signed) | at least -1, at most 1 | 30.302 | mV | ss_cold | missed on the schematic |
+| Drift of the output before the load step, the ten cycle averages that end at the first edge less the ten that begin 2 us before it (signed) | at least -1, at most 1 | -0.16874 | mV | ff_hot | met on the schematic |
 | Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | 0.040642 | mV | ff_hot iload=0.0001 | met on the schematic |
 
 The table was written by `tools/results.py` from that run's spec/table.md. Rows that are not met are listed with
-their reasons in `signoff/pending`. Stretch rows are printed and gate nothing. Two rows of this table have since
-been mended and not yet run again in CI. missed_mismatch read 1 in samples 11 and 18 because the phase-B charge
-test flagged the cycle where MP's charge crosses zero at the foot of the IERR ramp; the test now predicts each
-cycle from the smaller of its neighbours' median and a line through them, and the same twenty waveforms read 0.
-loadstep_settled read 30.3 mV at ss_cold because the load was eased off while start-up was still rising; the
-load now stays at 1 mA until 3.5 us and eases off over 1 us, with the first edge at 7.5 us, which gives
--0.082 mV at ss_cold; ff_hot has not been run with it. The loop gain of
-every corner and load of this run is tabulated in doc/loop_gain.rst.
+their reasons in `signoff/pending`. Stretch rows are printed and gate nothing. The loop gain of every corner and
+load of that run is tabulated in doc/loop_gain.rst.
 
 ## CPU time
 
 Each sign-off run is one ngspice process on one core, with a 1 ns largest time step. The figures below are
-the CPU time of one run of each bench at tt, read off the ngspice processes every 20 s during the CI run named
-under Results, while eight runs shared the 8 cores.
+the CPU time of one run of each bench at tt, read off the ngspice processes every 20 s during the CI run of
+2026-12-23 (commit 114a841), while eight runs shared the 8 cores. The CI run named under Results was not
+sampled. The load-step bench then ran for 15 us with its first edge at 7 us, and now runs for 16.5 us.
 
 | Bench | Simulated time | CPU time at tt |
 |---|---|---|
@@ -95,10 +90,10 @@ The steady-state benches start the pump from zero and wait for it to settle befo
 psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 7.5 us. Each of them prints the drift
 of its own window, which a project row holds to 1 mV. The supply tone is fitted over one period.
 
-The sign-off run of signoff/aurlock.toml in that CI run took 4574 s (76 minutes) of wall time on 8 cores, the
-tests and the layout included, against the 30-minute aim. Most of it is the mismatch runs (20 pdrv samples and
-10 dcload samples) and the planted fault. The run ended in SIGNOFF FAIL, so make stopped before
-signoff/pdrv.toml. That configuration, run alone on the same commit's driver, took about 9 minutes.
+The whole CI run named under Results (`.ci/run` on a clean clone with an empty home) took 4571 s (76 minutes)
+of wall time on 8 cores, against the 30-minute aim. signoff/aurlock.toml ended in SIGNOFF OPEN, with its spec
+rows taking 3747 s and the planted fault 360 s, and signoff/pdrv.toml ended in SIGNOFF OPEN after about 7
+minutes. Most of the time goes to the mismatch runs (20 pdrv samples and 10 dcload samples).
 
 ## Set-up
 
