@@ -191,7 +191,7 @@ sign-off configuration that covers each case. Where that row is still pending, i
      - a missed cycle read as good
      - On the driver bench a cycle is also missed when MP's phase-B charge is under half of what the
        cycles around it predict (the smaller of their median and a line through them).
-     - ``driver_missed``, ``missed_mismatch``, ``driver_never_misses``
+     - ``driver_missed``, ``missed_mismatch``, ``driver_never_misses``, with known-answer tests
    * - R28
      - An edge whose 90 % crossing fell in the next period was dropped.
      - a failing row read as met

@@ -273,8 +273,9 @@ Anti-deadlock fault lost with the extracted driver
    pulse. On that copy the pdrv bench at tt then stopped in its post, which refused a median cycle with no
    phase-B charge. Such a driver has left MP off, so every cycle now counts as missed, with a known-answer test.
    The post then read missed = 200 on that run's waveform (signoff sim of the pdrv bench at tt on a patched
-   copy, extracted driver). In the next CI run (commit dff615d) the fault still stopped on "no such vector
-   xpdrv.von", because sign-off names only the nets labelled in the top cell in every fault run, whether LVS
-   passes or not. VON is now labelled beside the ports. A run of the faults alone on a copy then read
-   missed = 0 at every corner, because the fault entry had no build step and the copy kept the clean layout.
-   The entry now rebuilds the layout with make layout.
+   copy, extracted driver, with the layout rebuilt by hand). In the next CI run (commit dff615d) the fault
+   still stopped on "no such vector xpdrv.von". The fault entry had no build step, so sign-off's copy kept the
+   clean layout against the patched schematic, and in such a run it names only the nets labelled in the top
+   cell. VON was then labelled beside the ports, and a run of the faults alone on a copy read missed = 0 at
+   every corner, because the layout was still the clean one. The entry now rebuilds the layout with make
+   layout, and the CI run of commit 80bfc4c read missed = 200 at tt, ss_cold and ff_hot.

@@ -356,15 +356,15 @@ def test_pdrv_missed_by_charge(tmp_path, capsys):
     assert found["missed_on"] == 0
 
 
-
 def test_pdrv_no_charge_misses_every_cycle(tmp_path, capsys):
     print("pdrv: MP that never conducts in phase B misses all 40 cycles, though PG swings")
-    driver_wave(tmp_path, 40, current={k: -1e-6 for k in range(60)}, pdrv=True)
+    driver_wave(tmp_path, 40, current={k: -1e-6 for k in range(50)}, pdrv=True)
     assert post.main(["pdrv", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["missed_charge"] == 40
     assert found["missed"] == 40
     assert found["missed_on"] == 0
+
 
 RAMPS = {
     "from the floor to full": (lambda k: 20e-6 + 3e-3 * min(1, max(0, k - 10) / 60) ** 2, 40),
