@@ -1,0 +1,1 @@
+"""Aurlock's model of output error, ripple, supply rejection and noise"""

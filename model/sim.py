@@ -1,0 +1,65 @@
+"""Block simulations for the model"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from aurlock import spice  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The corner header and the cell netlists that sign-off made for this run."""
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not Path(value).is_file():
+            raise SimError(f"{name} is not set to a file; run the model through signoff")
+        files.append(Path(value))
+    return files
+
+
+def work_folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise SimError("SIGNOFF_DIR is not set; run the model through signoff")
+    return Path(value)
+
+
+def run_deck(name, body=None, params=None):
+    """Run one block deck with the corner's header and netlists, and return its 'name = number' figures.
+
+    The deck body is model/decks/NAME.sp unless given.  Each deck runs in a folder of its own under
+    SIGNOFF_DIR.  A run that ngspice reports as failed, or one that prints no figure, raises.
+    """
+    header, netlist = signoff_files()
+    if body is None:
+        body = (DECKS / f"{name}.sp").read_text()
+    lines = [f"* model block {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    lines += [body.replace("$ROOT", str(ROOT)), ".end", ""]
+    folder = work_folder() / name
+    print(f"model: simulating {name}", flush=True)
+    try:
+        output = spice.run("\n".join(lines), folder, name)
+    except RuntimeError as error:
+        raise SimError(str(error)) from None
+    found = spice.figures(output)
+    if not found:
+        raise SimError(f"{name} printed no figure; see {folder}/{name}.log")
+    return found, folder
+
+
+def need(found, names, deck):
+    """The named figures of a run, each of which must be there."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimError(f"{deck} did not print {', '.join(missing)}")
+    return {name: found[name] for name in names}
