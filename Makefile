@@ -5,14 +5,16 @@ AT ?= iload=1e-3
 PYTHON ?= python3
 
 BENCHES := startup dcload psrr loadstep loop pdrv
+MODEL_RUNS ?= build/model/runs
+RUNNAME ?= signoff sim of the model bench at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all deps tables test signoff $(BENCHES) blocks crossings nopulse clean layout
+.PHONY: all deps tables test signoff $(BENCHES) model sweeps sweep-doc blocks crossings nopulse clean layout plots datasheet-rows
 
 all: startup
 
 # Python packages that the project imports
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
 # The drawn P-channel driver, with the kit's PCells from KLayout
 layout:
@@ -28,6 +30,23 @@ build/tables/gmid.csv: tools/tables.py aurlock/spice.py
 $(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at $(AT)
 
+# The model at one corner: block simulations, the model's figures and the transistor ripple at 1 mA
+model: deps layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# The model bench at the three corners, then its sweeps into doc/model_sweeps.rst
+sweeps: deps layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p $(MODEL_RUNS)/$$corner; \
+	  cp build/signoff/aurlock.sim.model/spec/model/$$corner/params.json $(MODEL_RUNS)/$$corner/ || exit 1; \
+	done
+	$(MAKE) sweep-doc
+
+# Sweeps from parameters already simulated, for example MODEL_RUNS=build/signoff/aurlock/spec/model
+sweep-doc:
+	$(PYTHON) -m model.sweep $(MODEL_RUNS) --run "$(RUNNAME)"
+
 # Block benches with plain ngspice
 blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/regulator.sp --corner $(CORNER)
@@ -36,6 +55,18 @@ blocks:
 # Block benches at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: layout
 	$(PYTHON) tools/crossings.py --jobs 3
+
+# Datasheet plots and rows from the spec folders of a sign-off run, for example
+# make plots RUN=build/signoff/aurlock/spec (MODEL=build/model adds the model's rejection curves)
+# make datasheet-rows RUN=build/signoff/aurlock/spec DRIVER_RUN=build/signoff/pdrv/spec RUN_NAME="CI run of ..."
+plots: deps
+	@test -n "$(RUN)" || { echo "plots: set RUN to the spec folder of a sign-off run"; exit 1; }
+	$(PYTHON) tools/plots.py $(RUN) $(if $(MODEL),--model $(MODEL))
+
+datasheet-rows:
+	@test -n "$(RUN)" -a -n "$(DRIVER_RUN)" -a -n "$(RUN_NAME)" || \
+	  { echo "datasheet-rows: set RUN, DRIVER_RUN and RUN_NAME"; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) $(DRIVER_RUN) --run "$(RUN_NAME)"
 
 # Project tests, then every sign-off configuration
 test: deps layout

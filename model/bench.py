@@ -40,7 +40,12 @@ def main():
         print(f"model: parameters in {path}", flush=True)
 
         # Evaluate the model at this corner
-        figures = loop.figures(params.load(path, loop.REQUIRED))
+        p = params.load(path, loop.REQUIRED)
+        vout, r_mp = loop.operating_point(p, p["vdd"], 1e-3)
+        show("beta", regulation.beta(p))
+        show("r_mp_full_ohm", r_mp)
+        show("rout_full_ohm", pump.output_resistance(p, p["vdd"], 1e-3, r_mp))
+        figures = loop.figures(p)
         for name, value in figures.items():
             show(name, value)
 
@@ -50,7 +55,7 @@ def main():
         show("vout_tran_v", measured["vout_mean"])
         model_ripple = figures["ripple_model_mv"] / 1e3
         show("ripple_err_pct", 100 * abs(model_ripple - measured["ripple"]) / measured["ripple"])
-    except (sim.SimError, params.ParamError) as error:
+    except (sim.SimError, params.ParamError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1
     return 0

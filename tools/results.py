@@ -5,6 +5,29 @@ import argparse
 import sys
 from pathlib import Path
 
+COLUMNS = ["about", "limit", "worst", "unit", "where", "least", "greatest", "status"]
+
+
+class TableError(ValueError):
+    """A sign-off table is missing or cannot be read."""
+
+
+def read_table(path):
+    """Rows of a sign-off run's table.md, each a dict of COLUMNS."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
+        raise TableError(f"{path} is not a sign-off table")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise TableError(f"cannot read the line '{line}'")
+        rows.append(dict(zip(COLUMNS, cells)))
+    return rows
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -12,13 +35,10 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run, for the caption")
     args = parser.parse_args()
 
-    path = Path(args.table)
-    if not path.is_file():
-        print(f"results: {path} is missing", file=sys.stderr)
-        return 1
-    lines = path.read_text().strip().split("\n")
-    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
-        print(f"results: {path} is not a sign-off table", file=sys.stderr)
+    try:
+        rows = read_table(args.table)
+    except TableError as error:
+        print(f"results: {error}", file=sys.stderr)
         return 1
 
     # Keep row, limit, worst value, unit, where it was found and status
@@ -26,13 +46,9 @@ def main():
           f"extracted from its layout.\n")
     print("| Row | Limit | Worst | Unit | Where | Status |")
     print("|---|---|---|---|---|---|")
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            print(f"results: cannot read the line '{line}'", file=sys.stderr)
-            return 1
-        about, limit, worst, unit, where, _, _, status = cells
-        print(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} |")
+    for row in rows:
+        print(f"| {row['about']} | {row['limit']} | {row['worst']} | {row['unit']} | {row['where']} | "
+              f"{row['status']} |")
     return 0
 
 
