@@ -191,12 +191,10 @@ def _deck(control, nodeset=None):
 
 
 def _divider(conditions, sweep):
-    """Divider ratio, with the amplifier's input as its load, checked against the sweep.
-
-    The deck sets the divider input above the sweep's floor end, where the path sits at its floor and the
-    operating point converges from any start. The ratio does not depend on the path's state.
-    """
-    found, folder = _run("div_ratio", "div_ratio.sp", _deck_params(conditions, sweep[0][-1]))
+    """Divider ratio, with the amplifier's input as its load, checked against the sweep."""
+    found, folder = sim.run_deck("div_ratio", params=_deck_params(conditions, sweep[0][-1]))
+    if "stepping failed" in (folder / "div_ratio.log").read_text():
+        raise sim.SimError(f"div_ratio: the operating point did not converge; see {folder}/div_ratio.log")
     ratio = sim.need(found, ["div_beta"], "div_ratio")["div_beta"]
 
     # Check the ratio across the output range
