@@ -61,7 +61,7 @@ Start-up stalled on floating wells in the bench
    transient.
 
 Start-up stuck at 0.78 V at ss_cold
-   The first VOUT detector, a VIN inverter reading VOUT, tripped near VIN - |Vtp|, about 0.74 V. GC and GO were
+   The first VOUT detector, a VIN inverter reading VOUT, tripped one PMOS threshold below VIN, about 0.74 V. GC and GO were
    then released with 0.78 V of swing, too little to turn MC and MO on hard. The detector now trips 0.13 to
    0.23 V below VIN at every corner, and lsout and clkgen share its design.
 
@@ -279,3 +279,70 @@ Anti-deadlock fault lost with the extracted driver
    cell. VON was then labelled beside the ports, and a run of the faults alone on a copy read missed = 0 at
    every corner, because the layout was still the clean one. The entry now rebuilds the layout with make
    layout, and the CI run of commit 80bfc4c read missed = 200 at tt, ss_cold and ff_hot.
+
+Model
+-----
+
+Lost charge counted over the whole cycle
+   The first ripple model counted everything that the blocks draw from VOUT over a cycle, with the
+   back-charge, as lost charge (9.96 pC at tt), and gave 38.77 mV of ripple at 1 mA against the transistors'
+   36.86 mV. About 1.4 pC of it is drawn while MP and MO both conduct, where it only slows the rise of VOUT. The
+   phase deck now splits the draw at that overlap, and only the part outside it adds to the ripple.
+
+Back-charge taken from the switches' pin alone
+   The second model took the back-charge as the positive part of the current in the switches' VOUT pin. It read
+   3.4 % high at ff_hot with 1 mA and 6.4 % high with 0.5 mA, because charge comes back into VOUT through that
+   pin as GO and GC move. The lost charge is now the net charge of all four VOUT pins of the phase deck
+   (switches, lsout, pdrv and clkgen) from MO off to the next MP on, 7.83, 8.04 and 6.86 pC at tt, ss_cold and
+   ff_hot. A charge balance of the dcload waveforms of the CI run of 2026-12-24 gives 7.83, 8.04 and 6.68 pC.
+
+Edge order of the phase deck
+   The phase deck's first check of the switch edges expected MN to turn on before MC. At tt MC turns on 0.11 ns
+   earlier, so the check stopped the run. Each break-before-make pair is now checked on its own.
+
+Phase deck too slow
+   With a 0.1 ns step and 60 cycles the phase deck took 166 s of CPU at tt. A 1 ns step and 40 cycles gives the
+   same edges within 0.04 ns and the same charges within 0.5 % in 86 s.
+
+MP is not a resistor in phase B
+   The doubler's equations treat MP as a resistor, so the model's phase-B current decays as an RC (3.47 to
+   2.11 mA at tt from 11 to 26 ns into the cycle). The transistors' current stays nearly flat there (2.71 to
+   2.96 mA, from COUT's slope in the dcload waveforms of the CI run of 2026-12-24), because MP works near
+   saturation. The ripple is unaffected, since in both the current stays above the load until MO turns off.
+   The doubler's output resistance and its gain from MP's conductance carry this error, and with them the
+   model's loop gain and rejection. It is kept as a known limit of the model.
+
+Supply tone of 1 MHz over one period
+   A psrr run at 1 MHz with one tone period gives no figure, because its window is 1 us less a rounding error
+   and the drift needs 20 whole clock periods. The 1 MHz point of the rejection plot was run over two periods.
+
+Operating points of the open regulation path
+   The path from FB to MP's conductance has several hundred S/V of DC gain, so FB must sit within a fraction of a
+   microvolt of its level, and ngspice goes on from an operating point that it gave up on as if it had converged.
+   The first decks read 0.84 mS where 2 to 3.5 mS was expected at tt. Printing with echo kept only six digits, and
+   at the default reltol of 1e-3 the transient's operating point stood apart from .op, so the path drifted by 0.6
+   mV/us at ss_cold. A DC servo on MP's current (a controlled source into a 1 kF to 1 MF capacitor) did not
+   converge at tt and 10 mS for any servo resistance from 30 Ohm to 20 kOhm. The decks now print with print, run
+   at reltol 1e-5, refuse a log with "source stepping failed", and try the sweep's node voltages, the deck's own
+   nodeset and none as starts, at the input and 0.2 uV either side. A level that still finds no operating point is
+   left out, and at least three must remain. In signoff sim at commit 72d9379 the levels from 0.7 to 2 mS were
+   left out at ff_hot, where the on-level generator oscillates, and the model bench met both of its rows at every
+   corner.
+
+Divider ratio at the operating point
+   The divider's deck first ran with the whole path at the full-load operating point, and at ff_hot and then at
+   tt its operating point did not converge. The ratio does not depend on the path's state, so the deck now
+   holds the divider with the amplifier and V-to-I as its load and leaves out the driver's latch.
+
+MP's conductance read at 50 mV
+   With MP's conductance read at 50 mV across it, the path's floor at zero IERR was 0.8 mS at ff_hot, and the
+   model's doubler, which treats MP as a resistor, took so much charge through that floor that the model's
+   output with no load read 2.768 V against 2.4946 V on transistors. MP works near saturation in phase B, so
+   its current at the voltage that phase B starts from, 2 VIN less the output, is what sets the charge. The
+   decks now read the conductance there, and the model reads 2.4927 V at ff_hot with no load.
+
+On-level generator rings with CKB held high
+   At ff_hot, with CKB held high and IERR under about 1.3 uA, the driver's on-level generator oscillates near
+   1.3 MHz (10.5 mV peak to peak on PG) in the path deck, and its gain carries a resonance near 2 MHz at the
+   higher levels. This was seen in the model's path deck only. Whether the pump shows it, for example in the
+   30.9 mV of ripple at ff_hot with no load against 8.2 mV at ss_cold, was not checked.

@@ -23,6 +23,20 @@ def _needed_conductance(p, vin, vout, iload):
         return math.inf
 
 
+def path_conductance(p, fb, vin):
+    """MP's conductance from the path at FB, with the path's DC supply gain away from the corner's supply.
+
+    The supply gain is taken as the FB shift that has the same effect, G_supply / G_path at DC, because the
+    path's gain of several hundred S/V makes a straight line in g useless beyond a few millivolts.
+    """
+    if vin == p["vdd"]:
+        return regulation.mp_conductance(p, fb)
+    low, high = regulation.linearised_range(p)
+    g0 = min(max(regulation.mp_conductance(p, fb), low), high)
+    shift = (regulation.supply_gain(p, 0.0, g0) / regulation.path_gain(p, 0.0, g0)).real
+    return regulation.mp_conductance(p, fb + shift * (vin - p["vdd"]))
+
+
 def dc_output(p, vin, iload, low=2.0, high=3.0, steps=60):
     """VOUT where the path's conductance at FB = beta VOUT meets the doubler's need.
 
@@ -32,7 +46,7 @@ def dc_output(p, vin, iload, low=2.0, high=3.0, steps=60):
     beta = regulation.beta(p)
 
     def excess(vout):
-        return regulation.mp_conductance(p, beta * vout) - _needed_conductance(p, vin, vout, iload)
+        return path_conductance(p, beta * vout, vin) - _needed_conductance(p, vin, vout, iload)
 
     if excess(low) <= 0:
         raise ValueError(f"the loop cannot reach {low} V at {iload * 1e3:.2f} mA")

@@ -127,6 +127,17 @@ swapped, must fail LVS. The picture below was made by `layout/picture.py` (KLayo
 
 ![Drawn P-channel driver](doc/pdrv_layout.png)
 
+## Model and datasheet
+
+The model (model/, described in the Model document in doc/) gives the DC output against load and supply, the
+ripple, the loop gain and supply rejection, and an estimate of the output noise, from block simulations that
+its bench runs at each corner. `make model CORNER=tt` runs that bench at one corner and prints the model's
+figures next to the ripple of the whole pump on transistors at 1 mA. `make sweeps` runs it at the three corners
+and writes the Model sweeps document. The Datasheet document in doc/ gives the pins, the operating
+conditions, the worst figure of every locked row at each corner and the main curves. Its table of rows is
+written by `tools/datasheet.py` (`make datasheet-rows`) and its plots by `tools/plots.py` (`make plots`), both
+from the spec folder of a sign-off run.
+
 ## Planted faults
 
 Each planted fault is a patch that sign-off applies to a copy of the project before it rebuilds and reruns the
@@ -135,6 +146,7 @@ row that must catch it.
 | Patch in tests/faults | Configuration | Slip | Caught by |
 |---|---|---|---|
 | no_antideadlock.patch | signoff/aurlock.toml | the anti-deadlock pulse disconnected from the latch, in the driver's schematic and carried into its layout, so LVS still passes | driver_missed, pdrv bench at every corner |
+| divider_unit.patch | signoff/aurlock.toml | one rhigh unit of the divider's lower leg left out, so FB is 11/24 of VOUT | model_window, model bench at every corner |
 | pdrv_cross_swap.patch | signoff/pdrv.toml | the drains of the latch's cross pair swapped in the layout | LVS |
 
 `make nopulse CORNER=tt` runs the pdrv bench on the patched schematic with plain ngspice, to see the latch stall
@@ -151,6 +163,7 @@ without the pulse.
 | layout/ | the driver's layout script, its PCell helper and its picture |
 | tools/ | the gm/ID and delay table generator, the block bench runner, the crossings and loop-gain tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| model/ | the model of output error, ripple, supply rejection and noise, its block decks and its sweeps |
 | tests/ | tests of the measurements, test inputs in tests/cases, planted faults in tests/faults |
 
 `make tables` writes the gm/ID and delay tables into build/tables (they are generated, not committed).
