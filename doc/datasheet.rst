@@ -138,9 +138,9 @@ and the rejection on transistors come from the dcload and psrr benches of the CI
      - 296
 
 The model meets the transistors' ripple within 2 % at every corner, against the 20 % that the specification
-allows, and their output within 2 mV. Its rejection is 4 to 19 dB below the transistors'. The doubler's
-equations treat MP as a resistor, which passes the supply to the output, while the transistors' MP works near
-saturation and passes less of it, and the loop gain is linearised with CKB held high. The noise is an estimate
+allows, and their output within 2 mV. Its rejection is 4 to 19 dB below the transistors', so use it as a
+conservative figure. The likely causes, MP treated as a resistor and the path linearised with CKB held high,
+are given in the Model document. The noise is an estimate
 from .noise of the divider, amplifier, V-to-I and on-level path, shaped by the loop. ngspice has no periodic
 noise analysis, so the switches' noise and its folding by the clock are not in it.
 

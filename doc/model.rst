@@ -13,8 +13,10 @@ Regulation path
 
 The path runs from FB through the amplifier, the V-to-I and the driver's on-level to MP's conductance in phase B.
 The decks (model/decks/reg_*.sp) hold the real cells bias, fbdiv, ea, vi, pdrv and switches, with the bench
-sources of the pump, CKB held high so that PG sits at VON, and MP's drain 50 mV below VIN. MP's conductance g is
-its current over those 50 mV.
+sources of the pump, CKB held high so that PG sits at VON, and MP's drain held 2 VIN - 2.5 V below VIN, the
+source-drain voltage that phase B starts from at light load. MP's conductance g is its current over that
+voltage. MP works near saturation in phase B, so its current there, not its resistance at a few tens of
+millivolts, sets the charge that it passes.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +28,16 @@ its current over those 50 mV.
    * - g(FB), IERR(FB)
      - DC sweep of the divider input, 1 mV steps with a fine sweep over the steep part
    * - dg/dFB (f), dg/dVIN (f)
-     - .ac about each of ten levels of g from 2 to 40 mS, interpolated in log f and log g
+     - .ac about each of ten levels of g from 0.7 to 20 mS, interpolated in log f and log g
    * - noise referred to FB
      - .noise at PG about each level, referred to FB through the simulated PG/FB gain
 
 The amplifier's offset and finite gain are both in g(FB): the FB at which the path gives a conductance g is
 VREF + offset(g), and the output that the path holds is VOUT = (VREF + offset(g)) / beta. Each level is checked
-against a transient with one real CKB cycle. A light-load level at which PG does not return to its operating
-point is left out, and the lightest loads then take the gains of the lowest level that settled. At ff_hot below
+against a transient with one real CKB cycle. The path's gain of several hundred S/V makes its open operating
+point hard to find, so each level tries a few starts, and a level that finds none, or at which PG does not
+return to its operating point, is left out. At least three levels must remain, and a load outside them takes
+the gains of the nearest one. At ff_hot below
 about 3 mS (IERR under 1.3 uA) the on-level generator oscillates near 1.3 MHz with CKB held high. This was seen
 in the path deck only, and was not looked for in the pump.
 
@@ -85,6 +89,17 @@ the conductance that the doubler needs at that output and load. The supply rejec
 with the doubler's own feed-through dVOUT/dVIN, close to 2. The output noise is the path's noise at FB over
 beta, shaped by T / (1 + T). It is an estimate from .noise of the path at its operating point. ngspice has no
 periodic noise analysis, so the switches' noise and its folding by the clock are not in it.
+
+Limits
+------
+
+The model meets the transistors' ripple within 2 % and their output within 2 mV at every corner (Datasheet
+document, Model). Its supply rejection at 100 kHz and 1 mA is 4 to 19 dB below the transistors', and its loop
+gain at 0.25 MHz is about a half to a third of the loop bench's. Two simplifications are the likely causes,
+and no run has separated them. The doubler treats MP as a resistor, which passes the supply to the output as
+2 VIN does, where the transistors' MP works near saturation. The path is linearised with CKB held high, and
+its gain then carries a resonance of the on-level generator near 2 MHz. In every case compared (three corners at 100 kHz, and 300 kHz and 1 MHz at tt)
+the model reads below the transistors.
 
 Figures
 -------
