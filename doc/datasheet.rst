@@ -80,10 +80,10 @@ Model
 
 The model (Model document) takes its parameters from block simulations at each corner and closes the
 regulation loop on them. The table compares it with the transistors. The model's figures and the transistor
-ripple and output at 1 mA come from signoff sim of the model bench at each corner (commit 72d9379), whose
-transistor run is the whole pump on schematic transistors with the extracted driver. The figures with no load
-and the rejection on transistors come from the dcload and psrr benches of the CI run of 2026-12-24 (commit
-80bfc4c), on the same netlists.
+ripple and output at 1 mA come from the model bench of the CI run of 2026-12-24 (commit 75a62f2), whose
+transistor run is the whole pump on schematic transistors with the extracted driver. signoff sim of the same
+bench at commit 72d9379 gave the same figures. The figures with no load and the rejection on transistors come
+from the dcload and psrr benches of the CI run of 2026-12-24 (commit 80bfc4c), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ noise analysis, so the switches' noise and its folding by the clock are not in i
 Typical curves
 --------------
 
-The curves below come from the CI run of 2026-12-24 (commit 80bfc4c), on schematic transistors with the
+The curves below come from the CI run of 2026-12-24 (commit 75a62f2), on schematic transistors with the
 P-channel driver extracted from its layout, except where a caption names another run. They were drawn by
 ``tools/plots.py`` from that run's waveforms and figures.
 
@@ -163,7 +163,7 @@ P-channel driver extracted from its layout, except where a caption names another
 .. figure:: plots/rejection.png
 
    Rejection of a 20 mV supply tone against its frequency. The lines are the model at 1 mA, from the model
-   bench's parameters of signoff sim at each corner (commit 72d9379). The points are the psrr bench on
+   bench's parameters in the CI run of commit 75a62f2. The points are the psrr bench on
    transistors: 100 kHz at every corner and load of the CI run, and 300 kHz and 1 MHz at tt with 1 mA from
    signoff sim of the psrr bench on the netlists of commit 80bfc4c (26.2 and 21.5 dB, the 1 MHz run over two
    tone periods).

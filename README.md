@@ -27,7 +27,7 @@ the way.
 
 ## Results
 
-Worst point of each row in the CI run of 2026-12-24 (commit 80bfc4c), on schematic transistors with the P-channel driver extracted from its layout.
+Worst point of each row in the CI run of 2026-12-24 (commit 75a62f2), on schematic transistors with the P-channel driver extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Worst point of each row in the CI run of 2026-12-24 (commit 80bfc4c), on schemat
 | Efficiency at 1 mA, counting all power from the supply, bias and clock sources | at least 50 | 56.921 | % | ff_hot iload=0.001 | met on the schematic |
 | No-load supply current, including bias, clock and gate drive, from a transient | at most 600 | 554.35 | uA | tt iload=0 | met on the schematic |
 | Phase margin of the regulation loop, from a transient loop-gain injection | at least 45 | 45.628 | deg | ff_hot iload=0.0001 | met on the schematic |
-| Model's output ripple at 1 mA against the transistors' (error) | at most 20 |  | % |  | not measured |
+| Model's output ripple at 1 mA against the transistors' (error) | at most 20 | 1.7228 | % | ss_cold | met on the schematic |
 | Largest node span in the core during start-up, an upper bound on the voltage across any core device | at most 3.3 | 3.3493 | V | ff_hot iload=0 | missed on the schematic |
 | Largest forward bias of a switch well or MN's drain junction during start-up | at most 0.4 | 0.38653 | V | ss_cold iload=0 | met on the schematic |
 | Output peak during start-up from zero | at most 2.9 | 3.0112 | V | ff_hot iload=0 | missed on the schematic |
@@ -65,10 +65,12 @@ Worst point of each row in the CI run of 2026-12-24 (commit 80bfc4c), on schemat
 | Drift of the output over the supply-rejection window with the fitted tone removed, the last ten cycle averages less the first ten (signed) | at least -1, at most 1 | 0.63102 | mV | ss_cold iload=0.001 | met on the schematic |
 | Drift of the output before the load step, the ten cycle averages that end at the first edge less the ten that begin 2 us before it (signed) | at least -1, at most 1 | -0.16874 | mV | ff_hot | met on the schematic |
 | Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | 0.040642 | mV | ff_hot iload=0.0001 | met on the schematic |
+| Model's largest output error against 2.50 V from 0 to 1 mA at the corner's supply, half the ripple included | at most 75 | 27.387 | mV | ff_hot | met on the schematic |
 
-The table was written by `tools/results.py` from that run's spec/table.md. Rows that are not met are listed with
-their reasons in `signoff/pending`. Stretch rows are printed and gate nothing. The loop gain of every corner and
-load of that run is tabulated in doc/loop_gain.rst.
+The table was written by `tools/results.py` from that run's spec/table.md. The two rows of the model give the
+model's own figures, its ripple against that of the whole pump on the same netlists, although sign-off words them
+as on the schematic. Rows that are not met are listed with their reasons in `signoff/pending`. Stretch rows are
+printed and gate nothing. The loop gain of every corner and load of that run is tabulated in doc/loop_gain.rst.
 
 ## CPU time
 
@@ -90,10 +92,12 @@ The steady-state benches start the pump from zero and wait for it to settle befo
 psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 7.5 us. Each of them prints the drift
 of its own window, which a project row holds to 1 mV. The supply tone is fitted over one period.
 
-The whole CI run named under Results (`.ci/run` on a clean clone with an empty home) took 4571 s (76 minutes)
-of wall time on 8 cores, against the 30-minute aim. signoff/aurlock.toml ended in SIGNOFF OPEN, with its spec
-rows taking 3747 s and the planted fault 360 s, and signoff/pdrv.toml ended in SIGNOFF OPEN after about 7
-minutes. Most of the time goes to the mismatch runs (20 pdrv samples and 10 dcload samples).
+The whole CI run named under Results (`.ci/run` on a clean clone with an empty home) took about 5900 s (98
+minutes) of wall time on 8 cores, against the 30-minute aim and within the 120-minute limit. signoff/aurlock.toml
+ended in SIGNOFF OPEN, with its spec rows taking 4534 s and its two planted faults 846 s, and signoff/pdrv.toml
+ended in SIGNOFF OPEN after about 8 minutes. Most of the time goes to the mismatch runs (20 pdrv samples and 10
+dcload samples) and to the model bench, whose open regulation path tries several starts at each level before
+its transistor run of the pump (about 18 minutes of wall time at tt in signoff sim).
 
 ## Set-up
 
