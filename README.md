@@ -97,7 +97,7 @@ minutes) of wall time on 8 cores, against the 30-minute aim and within the 120-m
 ended in SIGNOFF OPEN, with its spec rows taking 4534 s and its two planted faults 846 s, and signoff/pdrv.toml
 ended in SIGNOFF OPEN after about 8 minutes. Most of the time goes to the mismatch runs (20 pdrv samples and 10
 dcload samples) and to the model bench, whose open regulation path tries several starts at each level before
-its transistor run of the pump (about 18 minutes of wall time at tt in signoff sim).
+its transistor run of the pump (about 15 minutes of wall time at tt in signoff sim).
 
 ## Set-up
 
