@@ -41,7 +41,7 @@ def main():
 
         # Evaluate the model at this corner
         p = params.load(path, loop.REQUIRED)
-        vout, r_mp = loop.operating_point(p, p["vdd"], 1e-3)
+        _, r_mp = loop.operating_point(p, p["vdd"], 1e-3)
         show("beta", regulation.beta(p))
         show("r_mp_full_ohm", r_mp)
         show("rout_full_ohm", pump.output_resistance(p, p["vdd"], 1e-3, r_mp))

@@ -23,6 +23,16 @@ def _needed_conductance(p, vin, vout, iload):
         return math.inf
 
 
+def _within_levels(p, g):
+    """A conductance held inside the path's linearised range, where its small-signal gains are known.
+
+    Levels at which the open path found no operating point are left out of that range, so the lightest and
+    heaviest loads take the gains of the nearest level that was linearised.
+    """
+    low, high = regulation.linearised_range(p)
+    return min(max(g, low), high)
+
+
 def path_conductance(p, fb, vin):
     """MP's conductance from the path at FB, with the path's DC supply gain away from the corner's supply.
 
@@ -31,8 +41,7 @@ def path_conductance(p, fb, vin):
     """
     if vin == p["vdd"]:
         return regulation.mp_conductance(p, fb)
-    low, high = regulation.linearised_range(p)
-    g0 = min(max(regulation.mp_conductance(p, fb), low), high)
+    g0 = _within_levels(p, regulation.mp_conductance(p, fb))
     shift = (regulation.supply_gain(p, 0.0, g0) / regulation.path_gain(p, 0.0, g0)).real
     return regulation.mp_conductance(p, fb + shift * (vin - p["vdd"]))
 
@@ -67,44 +76,41 @@ def operating_point(p, vin, iload):
     return vout, r_mp
 
 
-def linearised_conductance(r_mp, p):
-    """MP's conductance for the path's small-signal gains, held inside the linearised range.
+class SmallSignal:
+    """The operating point at one supply and load, and the terms that the loop gain, rejection and noise share.
 
-    Below the lowest level the on-level did not settle with CKB held high (light load at ff_hot), so the
-    lightest loads take the gains of the lowest level.
+    T(f) = -beta G_path(f) dVOUT/dg H_out(f) exp(-j w T/2) is positive at DC for negative feedback. G_path is
+    dg_MP/dFB (negative), H_out the output pole of the doubler's resistance on COUT, and the exponential the
+    sampling delay of half a clock period.
     """
-    low, high = regulation.linearised_range(p)
-    return min(max(1.0 / r_mp, low), high)
+
+    def __init__(self, p, freq, vin, iload):
+        self.p, self.vin, self.iload = p, vin, iload
+        _, self.r_mp = operating_point(p, vin, iload)
+        self.g0 = _within_levels(p, 1.0 / self.r_mp)
+        self.freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        s = 2j * math.pi * self.freq
+        self.pole = 1.0 + s * pump.output_resistance(p, vin, iload, self.r_mp) * p["pump_cout"]
+        self.delay = np.exp(-s * 0.5 / p["fclk"])
+        self.dvout_dg = pump.dvout_dg(p, vin, iload, self.r_mp)
+
+    def loop_gain(self):
+        path = np.array([regulation.path_gain(self.p, f, self.g0) for f in self.freq])
+        return -regulation.beta(self.p) * path * self.dvout_dg / self.pole * self.delay
 
 
 def loop_gain(p, freq, vin, iload):
-    """T(f) = -beta G_path(f) dVOUT/dg H_out(f) exp(-j w T/2), positive at DC for negative feedback.
-
-    G_path is dg_MP/dFB (negative), H_out the output pole of the doubler's resistance on COUT, and the
-    exponential the sampling delay of half a clock period.
-    """
-    vout, r_mp = operating_point(p, vin, iload)
-    g0 = linearised_conductance(r_mp, p)
-    s = 2j * math.pi * np.asarray(freq, dtype=float)
-    pole = 1.0 + s * pump.output_resistance(p, vin, iload, r_mp) * p["pump_cout"]
-    delay = np.exp(-s * 0.5 / p["fclk"])
-    plant = pump.dvout_dg(p, vin, iload, r_mp) / pole * delay
-    path = np.array([regulation.path_gain(p, f, g0) for f in np.atleast_1d(freq)])
-    return -regulation.beta(p) * path * plant
+    """Loop gain T(f) at one supply and load."""
+    return SmallSignal(p, freq, vin, iload).loop_gain()
 
 
 def rejection_db(p, freq, vin, iload):
     """Supply rejection, -20 log10 |VOUT/VIN|, with the doubler's feed-through and the path's supply gain."""
-    vout, r_mp = operating_point(p, vin, iload)
-    g0 = linearised_conductance(r_mp, p)
-    freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    s = 2j * math.pi * freq
-    pole = 1.0 + s * pump.output_resistance(p, vin, iload, r_mp) * p["pump_cout"]
-    delay = np.exp(-s * 0.5 / p["fclk"])
-    supply = np.array([regulation.supply_gain(p, f, g0) for f in freq])
-    open_loop = (pump.feedthrough(p, vin, iload, r_mp) + pump.dvout_dg(p, vin, iload, r_mp) * supply * delay) / pole
-    closed = open_loop / (1.0 + loop_gain(p, freq, vin, iload))
-    return -20.0 * np.log10(np.abs(closed))
+    point = SmallSignal(p, freq, vin, iload)
+    supply = np.array([regulation.supply_gain(p, f, point.g0) for f in point.freq])
+    feedthrough = pump.feedthrough(p, vin, iload, point.r_mp)
+    open_loop = (feedthrough + point.dvout_dg * supply * point.delay) / point.pole
+    return -20.0 * np.log10(np.abs(open_loop / (1.0 + point.loop_gain())))
 
 
 def output_noise(p, freq, vin, iload):
@@ -113,11 +119,9 @@ def output_noise(p, freq, vin, iload):
     This is an estimate from .noise of the path at its operating point. ngspice has no periodic noise
     analysis, so the switches' noise and its folding by the clock are not in it.
     """
-    vout, r_mp = operating_point(p, vin, iload)
-    g0 = linearised_conductance(r_mp, p)
-    freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    gain = loop_gain(p, freq, vin, iload)
-    density = np.array([regulation.input_noise(p, f, g0) for f in freq])
+    point = SmallSignal(p, freq, vin, iload)
+    gain = point.loop_gain()
+    density = np.array([regulation.input_noise(p, f, point.g0) for f in point.freq])
     return density / regulation.beta(p) * np.abs(gain / (1.0 + gain))
 
 

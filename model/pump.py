@@ -1,7 +1,6 @@
 """Power stage of the pump"""
 
 import math
-import re
 
 from . import sim
 
@@ -19,22 +18,12 @@ HOLD = 2.5
 # the pump.
 IERR = 25e-6
 
-FAILED = re.compile(r"(?im)^\s*error: measure\b|\bfailed!")
 
 EDGES = ["mc_off", "mn_off", "mo_on", "mp_on", "mo_off", "mp_off", "mn_on", "mc_on", "mc_next", "mn_next"]
 
 # Check these edge pairs for the break-before-make order
 SEQUENCE = [("mc_off", "mo_on"), ("mn_off", "mp_on"), ("mo_on", "mp_on"), ("mp_on", "mo_off"), ("mp_on", "mp_off"),
             ("mo_off", "mc_on"), ("mp_off", "mn_on"), ("mc_on", "mc_next"), ("mn_on", "mn_next")]
-
-
-def checked_run(name, values=None):
-    """Run a deck, and fail on any measure that did not succeed."""
-    found, folder = sim.run_deck(name, params=values)
-    log = (folder / f"{name}.log").read_text()
-    if FAILED.search(log):
-        raise sim.SimError(f"{name}: a measure failed; see {folder}/{name}.log")
-    return found
 
 
 def phase_timing(edges, period):
@@ -52,9 +41,9 @@ def phase_timing(edges, period):
 
 def simulate(conditions):
     # Read the capacitors and switches
-    caps = sim.need(checked_run("cap_kit"), ["cap_cf", "cap_cout"], "cap_kit")
+    caps = sim.need(sim.run_deck("cap_kit")[0], ["cap_cf", "cap_cout"], "cap_kit")
     names = ["sw_r_mn", "sw_r_mc", "sw_r_mo"]
-    switches = sim.need(checked_run("sw_ron"), names, "sw_ron")
+    switches = sim.need(sim.run_deck("sw_ron")[0], names, "sw_ron")
     values = {
         "pump_cf": caps["cap_cf"],
         "pump_cout": caps["cap_cout"],
@@ -67,7 +56,7 @@ def simulate(conditions):
     # Time the phases and take the charge drawn from VOUT
     names = [f"phase_t_{edge}" for edge in EDGES]
     names += ["phase_q_draw_on", "phase_q_off", "phase_q_back", "phase_vcf_mo"]
-    phase = sim.need(checked_run("phase_block", {"ierr": IERR}), names, "phase_block")
+    phase = sim.need(sim.run_deck("phase_block", params={"ierr": IERR})[0], names, "phase_block")
     edges = {edge: phase[f"phase_t_{edge}"] for edge in EDGES}
     values.update(phase_timing(edges, values["pump_period"]))
 
@@ -217,7 +206,7 @@ def dvout_dg(p, vin, iload, r_mp):
 
 
 def transistor_ripple(conditions):
-    found = checked_run("pump_tran", {"load": 1e-3})
+    found, _ = sim.run_deck("pump_tran", params={"load": 1e-3})
     got = sim.need(found, ["tran_ripple", "tran_vout_mean", "tran_vout_min", "tran_vout_max"], "pump_tran")
     if not got["tran_vout_min"] < got["tran_vout_mean"] < got["tran_vout_max"]:
         raise sim.SimError("pump_tran: its window figures are out of order")

@@ -198,8 +198,10 @@ def _deck(control, nodeset=None):
 def _divider(conditions, sweep):
     """Divider ratio, with the amplifier's input as its load, checked against the sweep."""
     found, folder = sim.run_deck("div_ratio", params=_deck_params(conditions, sweep[0][-1]))
+
+    # Refuse any failed stepping here, where the deck holds no latch and every method should converge
     if "stepping failed" in (folder / "div_ratio.log").read_text():
-        raise sim.SimError(f"div_ratio: the operating point did not converge; see {folder}/div_ratio.log")
+        raise sim.SimError(f"div_ratio: the operating point needed more than Newton; see {folder}/div_ratio.log")
     ratio = sim.need(found, ["div_beta"], "div_ratio")["div_beta"]
 
     # Check the ratio across the output range
@@ -223,17 +225,8 @@ def _deck_params(conditions, vset, sweep=None):
 
 
 def _run(name, control, values, nodeset=None, sweep=False):
-    """Run one path deck, and raise on an operating point that ngspice gave up on.
-
-    A sweep may start from a failed operating point, because the next point converges from it and the first
-    point is dropped.
-    """
-    found, folder = sim.run_deck(name, _deck(control, nodeset), values)
-
-    # Check the log, because ngspice goes on from a failed operating point without an error
-    if not sweep and "source stepping failed" in (folder / f"{name}.log").read_text():
-        raise sim.SimError(f"{name}: an operating point did not converge; see {folder}/{name}.log")
-    return found, folder
+    """Run one path deck; a sweep may start from a failed operating point."""
+    return sim.run_deck(name, _deck(control, nodeset), values, failed_op_ok=sweep)
 
 
 def _start(conditions, name, vset, sweep, nodeset):

@@ -1,6 +1,7 @@
 """Block simulations for the model"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 from aurlock import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
+
+FAILED_MEASURE = re.compile(r"(?im)^\s*error: measure\b|\bfailed!")
 
 
 class SimError(RuntimeError):
@@ -33,11 +36,24 @@ def work_folder():
     return Path(value)
 
 
-def run_deck(name, body=None, params=None):
+def check_log(text, name, folder, failed_op_ok=False):
+    """Refuse a run with a failed measure, or one that went on from an operating point ngspice gave up on.
+
+    ngspice reports neither as an error. A sweep may start from a failed operating point (failed_op_ok),
+    because its next point converges from it and its first point is dropped.
+    """
+    if FAILED_MEASURE.search(text):
+        raise SimError(f"{name}: a measure failed; see {folder}/{name}.log")
+    if not failed_op_ok and "source stepping failed" in text:
+        raise SimError(f"{name}: an operating point did not converge; see {folder}/{name}.log")
+
+
+def run_deck(name, body=None, params=None, failed_op_ok=False):
     """Run one block deck with the corner's header and netlists, and return its 'name = number' figures.
 
     The deck body is model/decks/NAME.sp unless given.  Each deck runs in a folder of its own under
-    SIGNOFF_DIR.  A run that ngspice reports as failed, or one that prints no figure, raises.
+    SIGNOFF_DIR.  A run that ngspice reports as failed, whose log check_log refuses, or that prints no
+    figure, raises.
     """
     header, netlist = signoff_files()
     if body is None:
@@ -51,6 +67,7 @@ def run_deck(name, body=None, params=None):
         output = spice.run("\n".join(lines), folder, name)
     except RuntimeError as error:
         raise SimError(str(error)) from None
+    check_log(output, name, folder, failed_op_ok)
     found = spice.figures(output)
     if not found:
         raise SimError(f"{name} printed no figure; see {folder}/{name}.log")
