@@ -283,6 +283,10 @@ Anti-deadlock fault lost with the extracted driver
 Model
 -----
 
+The figures in these notes come from signoff sim of the model bench and plain ngspice runs of its decks with
+the same header and netlists, during design, on schematic blocks with the extracted driver, unless a note
+names another run.
+
 Lost charge counted over the whole cycle
    The first ripple model counted everything that the blocks draw from VOUT over a cycle, with the
    back-charge, as lost charge (9.96 pC at tt), and gave 38.77 mV of ripple at 1 mA against the transistors'

@@ -39,7 +39,8 @@ point hard to find, so each level tries a few starts, and a level that finds non
 return to its operating point, is left out. At least three levels must remain, and a load outside them takes
 the gains of the nearest one. At ff_hot below
 about 3 mS (IERR under 1.3 uA) the on-level generator oscillates near 1.3 MHz with CKB held high. This was seen
-in the path deck only, and was not looked for in the pump.
+in the path deck only (signoff sim of the model bench at ff_hot, schematic blocks with the extracted driver),
+and was not looked for in the pump.
 
 Doubler
 -------
@@ -93,8 +94,8 @@ periodic noise analysis, so the switches' noise and its folding by the clock are
 Limits
 ------
 
-The model meets the transistors' ripple within 2 % and their output within 2 mV at every corner (Datasheet
-document, Model). Its supply rejection at 100 kHz and 1 mA is 4 to 19 dB below the transistors', and its loop
+In the CI run of 2026-12-24 (commit 75a62f2) the model met the transistors' ripple within 2 % and their output
+within 2 mV at every corner (Datasheet document, Model), against schematic blocks with the extracted driver. Its supply rejection at 100 kHz and 1 mA is 4 to 19 dB below the transistors', and its loop
 gain at 0.25 MHz is about a half to a third of the loop bench's. Two simplifications are the likely causes,
 and no run has separated them. The doubler treats MP as a resistor, which passes the supply to the output as
 2 VIN does, where the transistors' MP works near saturation. The path is linearised with CKB held high, and
