@@ -44,7 +44,7 @@ xea vin 0 vref fb eao iea ea
 xvi vin 0 eao ierrv vi
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
-xclk vin 0 vout clk mpon ng gc go cka ckb clkgen
+xclk vin 0 vout clk mpon ng gc go cka ckb rel clkgen
 xls vin vout 0 cka ckb gc go lsout
 xsw vinsw 0 cfb cft vout pg ng gc go switches
 

@@ -12,7 +12,7 @@ xvi VIN VSS eao ierr vi
 * Switch drivers and phases
 xpdrv VIN VSS VOUT ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv VIN VSS cka ng ndrv
-xclk VIN VSS VOUT CLK mpon ng gc go cka ckb clkgen
+xclk VIN VSS VOUT CLK mpon ng gc go cka ckb rel clkgen
 xls VIN VOUT VSS cka ckb gc go lsout
 
 * Power switches

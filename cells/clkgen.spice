@@ -1,5 +1,5 @@
 * Non-overlapping clock generator
-.subckt clkgen VIN VSS VOUT CLK MPON NG GC GO CKA CKB
+.subckt clkgen VIN VSS VOUT CLK MPON NG GC GO CKA CKB REL
 
 * Clock input buffer
 XMC1P clkn CLK VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -35,13 +35,13 @@ XMQN ready detn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Precharge release latch, open while CLK is low
 * CKB is low whenever CLK is low, so a release cannot start a runt phase B.
-XMLTN lat clkn ready VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMLTP lat clkp ready VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMLIP latn lat VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMLIN latn lat VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLTN REL clkn ready VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLTP REL clkp ready VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMLIP latn REL VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMLIN latn REL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLKP lk1 latn VIN VIN sg13_hv_pmos w=1u l=1u ng=1
-XMLKQ lat clkn lk1 VIN sg13_hv_pmos w=1u l=1u ng=1
-XMLKN lat clkp lk2 VSS sg13_hv_nmos w=1u l=1u ng=1
+XMLKQ REL clkn lk1 VIN sg13_hv_pmos w=1u l=1u ng=1
+XMLKN REL clkp lk2 VSS sg13_hv_nmos w=1u l=1u ng=1
 XMLKM lk2 latn VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Phase B enable, MC off and precharge released
@@ -91,7 +91,7 @@ XCDT det VSS cparasitic c=5f
 XCDB nb VSS cparasitic c=5f
 XCDN detn VSS cparasitic c=5f
 XCRD ready VSS cparasitic c=5f
-XCLT lat VSS cparasitic c=5f
+XCLT REL VSS cparasitic c=5f
 XCLN latn VSS cparasitic c=5f
 XCB1 gcok VSS cparasitic c=5f
 XCB2 gook VSS cparasitic c=5f

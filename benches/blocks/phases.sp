@@ -16,7 +16,7 @@ Vclk clksrc 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 Rclk clksrc clk 500
 
 * Blocks under test
-xclk vin 0 vout clk mpon ng gc go cka ckb clkgen
+xclk vin 0 vout clk mpon ng gc go cka ckb rel clkgen
 xndrv vin 0 cka ng ndrv
 xls vin vout 0 cka ckb gc go lsout
 xsw vin 0 cfb cft vout pg ng gc go switches
