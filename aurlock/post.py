@@ -9,6 +9,9 @@ import numpy as np
 
 from . import wave
 
+# Output target, for the start-up dip
+TARGET = 2.5
+
 
 def read_times(folder, count):
     """The bench's timing line (times.txt): count numbers written by the deck."""
@@ -55,9 +58,38 @@ def show_missed(missed, on, data, start, period, count):
 
 
 def startup(folder):
-    """Missed P-switch cycles by either test, the on-level test alone, and the worst flip delay."""
-    data, start, period, count, swing, on = swing_and_level(folder, ["vin", "pg", "von", "ckb"])
+    """Missed P-switch cycles by either test, the on-level test alone and the worst flip delay, then the release
+    time, the precharge's shortfall at the end of the ramp and the lowest output after the first crossing of the
+    target.
+
+    An event that never happens gives a figure that misses: a release that never comes reads as the end of the
+    run, and an output that never reaches the target gives its lowest value over the counted cycles.
+    """
+    names = ["vin", "pg", "von", "ckb", "vout", "rel"]
+    data, start, period, count, swing, on = swing_and_level(folder, names)
     show_missed(swing | on, on, data, start, period, count)
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+
+    # Release, REL through half the supply
+    released = wave.crossings(time, data["rel"] - 0.5 * vin, 0.0, True)
+    if released.size:
+        show("release_us", 1e6 * released[0])
+    else:
+        print("release: REL never rose, so the release reads as the end of the run", flush=True)
+        show("release_us", 1e6 * time[-1])
+
+    # Precharge shortfall at the end of the supply ramp
+    show("prech_gap_v", float(np.interp(start, time, vin) - np.interp(start, time, vout)))
+
+    # Lowest output after its first crossing of the target
+    crossed = wave.crossings(time, vout, TARGET, True)
+    if crossed.size:
+        after = time >= crossed[0]
+        show("vout_dip", float(np.min(vout[after])))
+    else:
+        print(f"dip: VOUT never rose through {TARGET} V, so the dip reads as its lowest counted value", flush=True)
+        counted = (time >= start) & (time <= start + count * period)
+        show("vout_dip", float(np.min(vout[counted])))
 
 
 def low_charge_flags(charges, neighbours=5, floor=0.01):

@@ -19,7 +19,13 @@ CROSSINGS = {
     "ff_hot_low": {"process": "ff", "vdd": 1.45, "temp": 125, "res": "bcs", "cap": "bcs"},
     "ss_cold_fastrc": {"process": "ss", "vdd": 1.45, "temp": -40, "res": "bcs", "cap": "bcs"},
     "ff_hot_slowrc": {"process": "ff", "vdd": 1.65, "temp": 125, "res": "wcs", "cap": "wcs"},
+    "ff_cold_high": {"process": "ff", "vdd": 1.65, "temp": -40, "res": "bcs", "cap": "bcs"},
+    "ss_hot_low": {"process": "ss", "vdd": 1.45, "temp": 125, "res": "wcs", "cap": "wcs"},
 }
+
+# Corners of the block benches, and of the start-up from zero with its load
+BLOCK_CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_cold_fastrc", "ff_hot_slowrc"]
+STARTUP_CROSSINGS = {"ff_cold_high": "iload=0", "ss_hot_low": "iload=1e-3"}
 
 ALL_CORNERS = {**CORNERS, **CROSSINGS}
 

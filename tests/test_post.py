@@ -192,7 +192,7 @@ def test_garbled_times_fail(tmp_path, times):
     print(f"startup: {times} must fail")
     time = np.linspace(0, 2e-6, 2001)
     write_wave(tmp_path, time, np.full_like(time, 1.5), np.full_like(time, 1.5), np.zeros_like(time),
-               np.zeros_like(time))
+               np.zeros_like(time), np.full_like(time, 2.5), np.full_like(time, 1.5))
     shutil.copy(CASES / times, tmp_path / "times.txt")
     assert post.main(["startup", str(tmp_path)]) == 1
 
@@ -301,16 +301,21 @@ def test_dcload_rise_that_ends_in_the_next_period(tmp_path, capsys, slow):
     assert figures(capsys)["pg_rise_ns"] == pytest.approx(20, abs=0.1)
 
 
-def driver_wave(folder, count, low=None, top=None, current=None, period=50e-9, zero=10, hold=10, pdrv=False):
+def driver_wave(folder, count, low=None, top=None, current=None, period=50e-9, zero=10, hold=10, pdrv=False,
+                output=None, release=None, late=None):
     """Write the start-up or driver bench's wave with count counted cycles after zero cycles, then hold cycles.
 
-    CKB is high from 2 ns to 27 ns of each period.  PG falls from VIN (1.5 V) to low[k] at 5 ns and returns to
+    CKB is high from 2 ns to 27 ns of each period.  PG falls from VIN (1.5 V) to low[k] at 5 ns (later by late[k]
+    seconds) and returns to
     top[k] at 28 ns, both in 1 ns; VON is 0.3 V.  For the driver bench, MP's current is current[k] while CKB is
-    high (20 uA before the count), and IERR is 50 uA.
+    high (20 uA before the count), and IERR is 50 uA.  For the start-up bench, VOUT follows the (time, volts)
+    knots of output (2.5 V throughout by default), and REL rises over 2 ns from the time release (the first
+    period's start by default; a release of -1 leaves it low).
     """
     cycles = zero + count + hold
     low = low or {}
     top = top or {}
+    late = late or {}
     current = current or {}
     time = np.append(np.arange(0, cycles * period - 0.025e-9, 0.05e-9), cycles * period)
     vin = np.full_like(time, 1.5)
@@ -322,14 +327,21 @@ def driver_wave(folder, count, low=None, top=None, current=None, period=50e-9, z
         counted = k - zero
         inside = (time >= k * period) & (time < (k + 1) * period)
         phase = time[inside] - k * period
-        fall = np.clip((phase - 5e-9) / 1e-9, 0, 1)
+        fall = np.clip((phase - 5e-9 - late.get(counted, 0.0)) / 1e-9, 0, 1)
         rise = np.clip((phase - 28e-9) / 1e-9, 0, 1)
         bottom, back = low.get(counted, 0.3), top.get(counted, 1.5)
         pg[inside] = 1.5 - (1.5 - bottom) * fall + (back - bottom) * rise
         high = (phase >= 2e-9) & (phase < 27e-9)
         ckb[inside] = np.where(high, 1.5, 0.0)
         isw[inside] = np.where(high, current.get(counted, 3e-3 if counted >= 0 else 20e-6), 0.0)
-    vectors = [vin, pg, von, ckb] + ([isw, np.full_like(time, 50e-6)] if pdrv else [])
+    if pdrv:
+        extra = [isw, np.full_like(time, 50e-6)]
+    else:
+        knots = np.array(output or [(0.0, 2.5), (time[-1], 2.5)])
+        vout = np.interp(time, knots[:, 0], knots[:, 1])
+        rel = np.zeros_like(time) if release == -1 else 1.5 * np.clip((time - (release or 0.0)) / 2e-9, 0, 1)
+        extra = [vout, rel]
+    vectors = [vin, pg, von, ckb] + extra
     write_wave(folder, time, *vectors)
     (folder / "times.txt").write_text(f"{zero * period:.6g} {period:.6g} {count}\n")
 
@@ -399,7 +411,9 @@ def test_pdrv_floor_drive_and_clamp(tmp_path, capsys):
 
 def test_pdrv_without_its_current_fails(tmp_path):
     print("pdrv: a wave without MP's current and IERR must fail")
-    driver_wave(tmp_path, 20, pdrv=False)
+    driver_wave(tmp_path, 20, pdrv=True)
+    data = np.loadtxt(tmp_path / "wave.dat")
+    np.savetxt(tmp_path / "wave.dat", data[:, :8])
     assert post.main(["pdrv", str(tmp_path)]) == 1
 
 
@@ -414,3 +428,54 @@ def test_startup_at_any_clock(tmp_path, capsys):
     assert figures(capsys)["missed"] == 0
     (tmp_path / "times.txt").write_text(f"0 {period:.6g} 201\n")
     assert post.main(["startup", str(tmp_path)]) == 1
+
+
+# Start-up output: 1.42 V at the end of the ramp (0.5 us), a sag to 2.3 V on the way up, the first crossing of
+# 2.5 V at 1.5 us, then two dips after the overshoot
+def startup_output(first, second):
+    return [(0.0, 0.0), (0.5e-6, 1.42), (0.9e-6, 2.4), (1.0e-6, 2.3), (1.5e-6, 2.5), (2.0e-6, 2.7),
+            (3.0e-6, first), (4.0e-6, 2.52), (5.0e-6, second), (6.0e-6, 2.5), (1.5e-5, 2.5)]
+
+
+@pytest.mark.parametrize("first, second", [(2.44, 2.47), (2.47, 2.44)])
+def test_startup_release_gap_and_dip(tmp_path, capsys, first, second):
+    print(f"startup: release at 0.3 us, 80 mV short at the ramp's end, dips {first} and {second} V read 2.44 V")
+    driver_wave(tmp_path, 250, output=startup_output(first, second), release=0.299e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["missed"] == 0
+    assert found["release_us"] == pytest.approx(0.3, abs=1e-4)
+    assert found["prech_gap_v"] == pytest.approx(0.08, abs=1e-4)
+    # The sag to 2.3 V comes before the first crossing and is not a dip
+    assert found["vout_dip"] == pytest.approx(2.44, abs=1e-4)
+
+
+def test_startup_without_release_or_crossing_misses(tmp_path, capsys):
+    print("startup: REL never rises and VOUT stops at 2.45 V, so the release reads as the run's end, the dip 2.45")
+    knots = [(0.0, 0.0), (0.5e-6, 1.45), (2.0e-6, 2.45), (1.5e-5, 2.45)]
+    driver_wave(tmp_path, 250, output=knots, release=-1)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+    assert "REL never rose" in output and "never rose through 2.5 V" in output
+    assert found["release_us"] == pytest.approx(13.5, abs=1e-3)
+    assert found["vout_dip"] == pytest.approx(1.45, abs=1e-3)
+
+
+def test_startup_wave_without_output_fails(tmp_path):
+    print("startup: a wave of the driver's four vectors alone, without VOUT and REL, must fail")
+    driver_wave(tmp_path, 20)
+    data = np.loadtxt(tmp_path / "wave.dat")
+    np.savetxt(tmp_path / "wave.dat", data[:, :8])
+    assert post.main(["startup", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("late", [{3: 2e-9, 15: 1e-9}, {3: 1e-9, 15: 2e-9}])
+def test_pdrv_flip_delay_of_the_slowest_cycle(tmp_path, capsys, late):
+    print(f"pdrv: two cycles flip late by {late} s; the flip delay is the slower one's, 5.525 ns")
+    driver_wave(tmp_path, 20, pdrv=True, late=late)
+    assert post.main(["pdrv", str(tmp_path)]) == 0
+    found = figures(capsys)
+    # CKB's step crosses half swing at 1.975 ns on the 50 ps grid, PG 0.9 V at 5.5 ns plus the 2 ns delay
+    assert found["tflip_ns"] == pytest.approx(5.525, abs=0.01)
+    assert found["missed"] == 0

@@ -13,11 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from aurlock import spice  # noqa: E402
 
-# Each block's shortest bench, with the post script that adds its figures
+# Each block's shortest bench and the start-up from zero, with the post script that adds their figures and the
+# load at each corner
+BLOCKS = {corner: "iload=1e-3" for corner in spice.BLOCK_CROSSINGS}
 BENCHES = {
-    "regulator": ("benches/blocks/regulator.sp", None, "iload=1e-3"),
-    "phases": ("benches/blocks/phases.sp", None, "iload=1e-3"),
-    "pdrv": ("benches/pdrv.sp", "pdrv", "iload=1e-3"),
+    "regulator": ("benches/blocks/regulator.sp", None, BLOCKS),
+    "phases": ("benches/blocks/phases.sp", None, BLOCKS),
+    "pdrv": ("benches/pdrv.sp", "pdrv", BLOCKS),
+    "startup": ("benches/startup.sp", "startup", spice.STARTUP_CROSSINGS),
 }
 
 # Figures held to a project row or a locked row, with the corners where the row applies
@@ -29,12 +32,22 @@ CHECKS = [
     ("phases", "vwellc_fwd_run", None, 0.4, None),
     ("phases", "vwello_fwd_run", None, 0.4, None),
     ("phases", "vsw_max", None, 3.3, None),
+    ("regulator", "pmhi_deg", 45, None, None),
+    ("startup", "missed", None, 0, None),
+    ("startup", "vout_avg", 2.425, 2.575, None),
+    ("startup", "vout_peak", None, 2.9, None),
+    ("startup", "vout_dip", 2.425, None, None),
+    ("startup", "vdev_max", None, 3.3, None),
+    ("startup", "vwell_fwd", None, 0.4, None),
+    ("startup", "iprech_rev_ua", None, 1, None),
 ]
 
 SHOWN = {
     "regulator": ["ierr_max_ua", "ierr_clamp_ua", "vout_offset_mv", "ea_gain_db", "fchi_khz", "pmhi_deg", "t100lo"],
     "phases": ["vout_mean", "vwellc_fwd_run", "vwello_fwd_run", "vsw_max", "vout_peak"],
     "pdrv": ["missed", "missed_on", "tflip_ns", "vsg_full", "ifloor_ua"],
+    "startup": ["missed", "release_us", "prech_gap_v", "vout_avg", "vout_peak", "vout_dip", "vdev_max", "vwell_fwd",
+                "iprech_rev_ua"],
 }
 
 
@@ -54,9 +67,10 @@ def extracted_tree(out):
 
 
 def run_one(bench, corner, out, tree):
-    deck, post, at = BENCHES[bench]
+    deck, post, loads = BENCHES[bench]
+    at = loads[corner]
     folder = out / f"{bench}_{corner}"
-    print(f"crossings: {bench} at {corner}", flush=True)
+    print(f"crossings: {bench} at {corner}, {at}", flush=True)
     done = subprocess.run([sys.executable, "tools/runbench.py", str(tree / deck), "--corner", corner, "--at", at,
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     text = done.stdout
@@ -94,7 +108,8 @@ def table(results, run):
     for name, corner in spice.CROSSINGS.items():
         lines.append(f"- {name}: {corner['process']} MOS, {corner['vdd']} V, {corner['temp']} C, "
                      f"resistors {corner['res']}, capacitors {corner['cap']}")
-    lines.append("")
+    lines += ["", "The block benches run at the first four with 1 mA. The start-up bench runs from zero at "
+              f"{' and '.join(f'{name} with {at}' for name, at in spice.STARTUP_CROSSINGS.items())}.", ""]
     for bench in BENCHES:
         shown = SHOWN[bench]
         lines += [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
@@ -118,17 +133,20 @@ def main():
     parser.add_argument("--out", default="build/runs/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
     parser.add_argument("--run", default="the run of make crossings", help="words that name the run in the table")
+    parser.add_argument("--only", nargs="+", choices=list(BENCHES), help="run these benches alone (no table written)")
     args = parser.parse_args()
 
     out = ROOT / args.out
     tree = extracted_tree(out)
-    work = [(bench, corner) for bench in BENCHES for corner in spice.CROSSINGS]
+    benches = args.only or list(BENCHES)
+    work = [(bench, corner) for bench in benches for corner in BENCHES[bench][2]]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda item: run_one(*item, out, tree), work))
     results = {(bench, corner): (failed, found) for bench, corner, failed, found in done}
 
     text = table(results, args.run)
-    Path(ROOT, args.doc).write_text(text + "\n")
+    if not args.only:
+        Path(ROOT, args.doc).write_text(text + "\n")
     print(text)
     misses = sum(1 for (bench, corner), (failed, found) in results.items()
                  if failed or verdict(bench, corner, found))

@@ -7,9 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import TableError, read_table  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = [ROOT / "signoff/aurlock.limits.toml", ROOT / "signoff/pdrv.limits.toml"]
 OUTPUT = ROOT / "doc/datasheet_rows.rst"
@@ -18,8 +15,32 @@ OUTPUT = ROOT / "doc/datasheet_rows.rst"
 CELL_NAMES = {"pdrv": "driver"}
 
 
+COLUMNS = ["about", "limit", "worst", "unit", "where", "least", "greatest", "status"]
+
+
 class DatasheetError(ValueError):
     """A limits file or a run folder is missing or cannot be read."""
+
+
+class TableError(ValueError):
+    """A sign-off table is missing or cannot be read."""
+
+
+def read_table(path):
+    """Rows of a sign-off run's table.md, each a dict of COLUMNS."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
+        raise TableError(f"{path} is not a sign-off table")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise TableError(f"cannot read the line '{line}'")
+        rows.append(dict(zip(COLUMNS, cells)))
+    return rows
 
 
 def read_limits(path):

@@ -1,54 +1,123 @@
 #!/usr/bin/env python3
-"""Results table for the README from a sign-off run's table.md"""
+"""Results table for the README from a sign-off run's spec folder"""
 
 import argparse
+import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
-COLUMNS = ["about", "limit", "worst", "unit", "where", "least", "greatest", "status"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import (DatasheetError, TableError, folder_of, margin, netlist, read_table,  # noqa: E402
+                       read_values, worst)
+
+ROOT = Path(__file__).resolve().parent.parent
+ROWS = [ROOT / "signoff/aurlock.limits.toml", ROOT / "signoff/pdrv.limits.toml", ROOT / "signoff/aurlock.toml",
+        ROOT / "signoff/pdrv.toml"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+POINT = re.compile(r"^(tt|ss_cold|ff_hot)((?:_[a-z]+_[-0-9.e+]+)*)$")
 
 
-class TableError(ValueError):
-    """A sign-off table is missing or cannot be read."""
-
-
-def read_table(path):
-    """Rows of a sign-off run's table.md, each a dict of COLUMNS."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    lines = path.read_text().strip().split("\n")
-    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit | Where |"):
-        raise TableError(f"{path} is not a sign-off table")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != len(COLUMNS):
-            raise TableError(f"cannot read the line '{line}'")
-        rows.append(dict(zip(COLUMNS, cells)))
+def read_rows(paths):
+    """Every [[spec]] row of the limits and configuration files, by its 'about'."""
+    rows = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        try:
+            config = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path} is not TOML: {error}") from None
+        for row in config.get("spec", []):
+            rows[row["about"]] = row
     return rows
+
+
+def point_of(name):
+    """Corner and conditions of a run folder's name, for example ('tt', {'iload': 0.001, 'sample': 8})."""
+    found = POINT.match(name)
+    if not found:
+        return None
+    words = found.group(2).strip("_").split("_") if found.group(2) else []
+    return found.group(1), {key: float(value) for key, value in zip(words[::2], words[1::2])}
+
+
+def expected_folders(run_folder, row):
+    """Run folders of the row's bench whose corner and conditions the row covers."""
+    bench = run_folder / row["figure"].split(".")[0]
+    if not bench.is_dir():
+        return set()
+    corners = row.get("corners", CORNERS)
+    conditions = {key: value if isinstance(value, list) else [value] for key, value in row.get("at", {}).items()}
+    found = set()
+    for folder in bench.iterdir():
+        point = point_of(folder.name)
+        if not folder.is_dir() or point is None or point[0] not in corners:
+            continue
+        keys = set(point[1]) - {"sample"}
+        if keys != set(conditions) or ("sample" in point[1]) != ("samples" in row):
+            continue
+        if all(any(math.isclose(point[1][key], value, rel_tol=1e-9, abs_tol=1e-15) for value in values)
+               for key, values in conditions.items()):
+            found.add(folder)
+    return found
+
+
+def measured(run_folder, row, line, points):
+    """Worst, where and status of a row that sign-off left without a worst value but with figures."""
+    point = worst(points, row)
+    missing = expected_folders(run_folder, row) - {folder_of(run_folder, row["figure"].split(".")[0], corner, where)
+                                                   for corner, where, _, _ in points}
+    verdict = "missed" if margin(point[2], row) < 0 else "met"
+    status = f"{verdict} where measured ({line['status']} as a row)"
+    if missing:
+        status += f"; no figure at {', '.join(sorted(folder.name for folder in missing))}"
+    return f"{point[2]:.5g}", " ".join(filter(None, [point[0], point[1]])), status
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", help="spec/table.md of a signoff run or sim")
+    parser.add_argument("spec", help="the spec folder of a signoff run or sim (table.md, values.csv, bench folders)")
     parser.add_argument("--run", required=True, help="words that name the run, for the caption")
+    parser.add_argument("--rows", nargs="+", default=[str(path) for path in ROWS],
+                        help="limits and configuration files that hold the rows")
     args = parser.parse_args()
 
     try:
-        rows = read_table(args.table)
-    except TableError as error:
+        folder = Path(args.spec)
+        table = read_table(folder / "table.md")
+        rows = read_rows(args.rows)
+        values = read_values(folder / "values.csv", CORNERS)
+
+        # Name the netlists that ran, from the run folders of every figure
+        kinds = []
+        lines = []
+        for line in table:
+            row = rows.get(line["about"])
+            if row is None:
+                raise DatasheetError(f"no limits or configuration file holds the row '{line['about']}'")
+            points = values.get(row["name"], [])
+            bench = row["figure"].split(".")[0]
+            for corner, where, _, _ in points:
+                kind = netlist(folder_of(folder, bench, corner, where))[0]
+                if kind not in kinds:
+                    kinds.append(kind)
+            if not line["worst"] and points:
+                worst_value, where, status = measured(folder, row, line, points)
+            else:
+                worst_value, where, status = line["worst"], line["where"], line["status"]
+            lines.append(f"| {line['about']} | {line['limit']} | {worst_value} | {line['unit']} | {where} | "
+                         f"{status} |")
+    except (DatasheetError, TableError, OSError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
 
-    # Keep row, limit, worst value, unit, where it was found and status
-    print(f"Worst point of each row in {args.run}, on schematic transistors with the P-channel driver "
-          f"extracted from its layout.\n")
+    # Print the caption and the table
+    print(f"Worst point of each row in {args.run}. The figures were simulated on: {'; '.join(kinds)}.\n")
     print("| Row | Limit | Worst | Unit | Where | Status |")
     print("|---|---|---|---|---|---|")
-    for row in rows:
-        print(f"| {row['about']} | {row['limit']} | {row['worst']} | {row['unit']} | {row['where']} | "
-              f"{row['status']} |")
+    print("\n".join(lines))
     return 0
 
 
