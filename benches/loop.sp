@@ -17,7 +17,7 @@ xvi vin 0 eao ierr vi
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
 xclk vin 0 vout clk mpon ng gc go cka ckb rel clkgen
-xls vin vout 0 cka ckb gc go lsout
+xls vin vout 0 cka ckb rel gc go lsout
 xsw vin 0 cfb cft vout pg ng gc go switches
 
 * Injected tones at multiples of 250 kHz, 1.5 mV each, one window of 4 us

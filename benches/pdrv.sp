@@ -45,7 +45,7 @@ xvi vin 0 eao ierrv vi
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
 xclk vin 0 vout clk mpon ng gc go cka ckb rel clkgen
-xls vin vout 0 cka ckb gc go lsout
+xls vin vout 0 cka ckb rel gc go lsout
 xsw vinsw 0 cfb cft vout pg ng gc go switches
 
 * Flying and output capacitors

@@ -17,8 +17,8 @@ bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 .csparam tend={tstop}
 .csparam tlast={tstop - 20/fclk}
 
-.save v(vin) v(vout) v(cft) v(cfb) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
-+ v(xdut.xsw.wellc) v(xdut.xsw.wello)
+.save v(vin) v(vout) v(cft) v(cfb) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb) v(xdut.rel)
++ v(xdut.xsw.wellc) v(xdut.xsw.wello) v(xdut.xprech.well) @n.xdut.xprech.xms.nsg13_hv_pmos[ide]
 .tran 1n {tstop} uic
 
 .control
@@ -32,18 +32,21 @@ meas tran m_peak max v(vout)
 let top1 = (v(cft) + v(vout) + abs(v(cft) - v(vout)))/2
 let top2 = (v(xdut.xsw.wellc) + v(xdut.xsw.wello) + abs(v(xdut.xsw.wellc) - v(xdut.xsw.wello)))/2
 let top = (top1 + top2 + abs(top1 - top2))/2
+let top = (top + v(xdut.xprech.well) + abs(top - v(xdut.xprech.well)))/2
 let low = (v(cfb) - abs(v(cfb)))/2
 let span = top - low
 meas tran m_span max span
 
-* Largest forward bias of the switch wells and of MN's drain junction
+* Largest forward bias of the switch wells, the precharge well and MN's drain junction
 let fc1 = (v(vin) + v(cft) + abs(v(vin) - v(cft)))/2 - v(xdut.xsw.wellc)
 let fo1 = (v(cft) + v(vout) + abs(v(cft) - v(vout)))/2 - v(xdut.xsw.wello)
 let fp1 = v(cfb) - v(vin)
 let fn1 = -v(cfb)
+let fr1 = (v(vin) + v(vout) + abs(v(vin) - v(vout)))/2 - v(xdut.xprech.well)
 let fwd = (fc1 + fo1 + abs(fc1 - fo1))/2
 let fwd = (fwd + fp1 + abs(fwd - fp1))/2
 let fwd = (fwd + fn1 + abs(fwd - fn1))/2
+let fwd = (fwd + fr1 + abs(fwd - fr1))/2
 meas tran m_fwd max fwd
 
 echo "vout_avg = $&m_avg"
@@ -51,8 +54,14 @@ echo "vout_peak = $&m_peak"
 echo "vdev_max = $&m_span"
 echo "vwell_fwd = $&m_fwd"
 
-* Waveforms for the cycle count
-wrdata wave.dat v(vin) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb)
+* Precharge switch current in regulation, positive from VOUT to VIN
+* The drain of the PSP instance inside the kit's subcircuit is on VOUT.
+meas tran m_rev avg @n.xdut.xprech.xms.nsg13_hv_pmos[ide] from=$&tlast to=$&tend
+let rev_ua = m_rev*1e6
+echo "iprech_rev_ua = $&rev_ua"
+
+* Waveforms for the cycle count and the release
+wrdata wave.dat v(vin) v(xdut.pg) v(xdut.xpdrv.von) v(xdut.ckb) v(vout) v(xdut.rel)
 echo $&tstart $&tper $&count > times.txt
 .endc
 .end

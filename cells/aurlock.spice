@@ -13,8 +13,11 @@ xvi VIN VSS eao ierr vi
 xpdrv VIN VSS VOUT ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv VIN VSS cka ng ndrv
 xclk VIN VSS VOUT CLK mpon ng gc go cka ckb rel clkgen
-xls VIN VOUT VSS cka ckb gc go lsout
+xls VIN VOUT VSS cka ckb rel gc go lsout
 
 * Power switches
 xsw VIN VSS CFB CFT VOUT pg ng gc go switches
+
+* Output precharge until the release
+xprech VIN VSS VOUT rel prech
 .ends aurlock

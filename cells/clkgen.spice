@@ -22,16 +22,24 @@ XMS4P gon GO VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMS4N gon GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * VOUT detector
-* Until VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN, ready is low
-* and both phases are held off.
+* ready is low, and both phases are held off, until VOUT is close to VIN. With
+* the precharge switch the trip is set by the VIN that the detector needs
+* (about 1.34 V at ss_cold), not by its offset, so the 8:1 pair keeps the
+* offset small.
 XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDS det nb VOUT VOUT sg13_hv_pmos w=16u l=1u ng=4
+XMDS det nb VOUT VOUT sg13_hv_pmos w=4u l=1u ng=1
 XMRP detn det VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMRN detn det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* Release held once taken
+* ready stays high after REL rises, so a sag of VOUT below the detector's
+* trip can never return the pump to precharge.
 XMQP ready detn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMQN ready detn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMQQ ready latn VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMQN ready detn rs VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMQM rs latn VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Precharge release latch, open while CLK is low
 * CKB is low whenever CLK is low, so a release cannot start a runt phase B.

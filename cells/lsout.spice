@@ -1,17 +1,12 @@
 * Output level shifters
-.subckt lsout VIN VOUT VSS CKA CKB GC GO
+.subckt lsout VIN VOUT VSS CKA CKB REL GC GO
 
-* Start-up detector
-* force holds GC and GO low, so MC and MO precharge VOUT from VIN, until VOUT
-* is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN. The 32:1 PMOS pair sets
-* that offset against a diode drop below VIN. A smaller offset ends the precharge
-* well after the supply ramp at ss_cold with 1 mA.
-XMDB nb VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDR nb nb VIN VIN sg13_hv_pmos w=1u l=2u ng=1
-XMDC det VIN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XMDS det nb VOUT VOUT sg13_hv_pmos w=16u l=1u ng=4
-XMFP force det VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMFN force det VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Precharge hold
+* force follows the clock generator's one-shot release, so that MC and MO are
+* let go in the same CLK-low phase in which the pump starts and are never
+* held on again while it runs.
+XMFP force REL VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMFN force REL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Input NOR gates, both shifter inputs held by force
 XMIA1 ckaf force VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
@@ -37,8 +32,8 @@ XMGA2P ga2 ga1 VOUT VOUT sg13_hv_pmos w=10u l=0.4u ng=2
 XMGA2N ga2 ga1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XMGA3P GC ga2 VOUT VOUT sg13_hv_pmos w=40u l=0.4u ng=4
 XMGA3N GC ga2 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
-* Turns MC on over about 120 ns when force rises at 0.6 us of the supply ramp, so
-* that MO's well can follow CFT at -40 C.
+* Turns MC on over about 120 ns as force rises with the supply, so that MO's
+* well can follow CFT at -40 C.
 XMGA4 GC force VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1
 
 * Shifter for GO
@@ -58,8 +53,6 @@ XMGB3N GO gb2 VSS VSS sg13_hv_nmos w=18u l=0.45u ng=2
 XMGB4 GO force VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * Wire loads
-XCDT det VSS cparasitic c=5f
-XCDB nb VSS cparasitic c=5f
 XCFC force VSS cparasitic c=15f
 XCIA ckan VSS cparasitic c=5f
 XCIB ckbn VSS cparasitic c=5f

@@ -63,14 +63,17 @@ Blocks
      - VIN VSS CKA NG
      - tapered inverter chain
    * - clkgen
-     - VIN VSS VOUT CLK MPON NG GC GO CKA CKB
-     - input buffer and break-before-make from MPON, NG, GC and GO
+     - VIN VSS VOUT CLK MPON NG GC GO CKA CKB REL
+     - input buffer, break-before-make from MPON, NG, GC and GO, and the one-shot precharge release REL
    * - lsout
-     - VIN VOUT VSS CKA CKB GC GO
+     - VIN VOUT VSS CKA CKB REL GC GO
      - two level shifters into the VOUT domain and their buffers for MC and MO
    * - switches
      - VIN VSS CFB CFT VOUT PG NG GC GO
      - MP, MN, MC and MO, the wells of MC and MO on selectors of their higher terminal
+   * - prech
+     - VIN VSS VOUT REL
+     - 800 um precharge PMOS from VIN to VOUT, its gate shifter into the VOUT domain and its well ties
 
 The top cell aurlock (VIN VSS VOUT CFT CFB CLK VREF IBIAS) only wires these cells.
 
@@ -101,7 +104,23 @@ Clock phases
 
 Phase B (CKB) starts only after MN is off (NG low) and MC is off (GC high). Phase A (CKA) starts only after MP is
 off (MPON low) and MO is off (GO high). GC and GO swing in the VOUT domain and are read by VIN-supplied gates.
-While VOUT is empty, GC and GO stay low and MC and MO precharge VOUT from VIN. Both phases are held off during
-that time, so MP never shorts CF through MC and MN never pulls CFT down. A VOUT detector in clkgen ends the
-precharge once VOUT is within 0.33 V (ss_cold) to 0.56 V (ff_hot) of VIN. Its output passes through a latch that
-is transparent only while CLK is low, where CKB is low, so the release cannot cut a phase short.
+
+Start-up
+--------
+
+While VOUT is empty, the precharge switch in prech connects VIN to VOUT with its gate at VSS, so its source-gate
+voltage is VIN. In the start-up testbench on schematic blocks it brings VOUT within 0.1 V of VIN before the end
+of the 1 us supply ramp. GC and GO are held low at the same time, so MC and MO add their share. Both phases
+are held off, so MP never shorts CF through MC and MN never pulls CFT down.
+
+A VOUT detector in clkgen ends the precharge. Its 8:1 pair trips a little below VIN, but with the precharge
+switch the trip is set by the supply that the detector needs to work, about 1.34 V at ss_cold (0.93 us into
+the ramp) and about 0.95 V at ff_hot (0.58 us). Its output passes through a latch that is transparent only
+while CLK is low, where CKB is low, so the release cannot cut a phase short. The release is one-shot. Once REL
+is high it holds the detector's output high, so a sag of VOUT never returns the pump to precharge.
+
+REL then takes the precharge switch's gate to VOUT through a level shifter and ties its well to VOUT. Before the
+release the well is tied to VIN, which is the higher terminal during precharge, and a capacitor of about 1.3 pF
+to VIN keeps it up with the supply while neither tie conducts at -40 C. REL also ends lsout's hold on GC and GO
+in the same CLK-low phase, so MC and MO are never held on together while the pump runs. A separate detector in
+lsout, as used before, could hold them on again after a sag and short CF's top plate to VIN in phase B.

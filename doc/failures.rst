@@ -157,6 +157,30 @@ Cycles without an MP pulse after the supply ramp
    in series give under 1 mA below a VIN of 1.1 V. Only a separate precharge switch from VIN to VOUT, with its
    own well selector, could do that.
 
+   With the precharge switch (prech) and the one-shot release, one start-up run each at ss_cold with 0 and
+   1 mA, tt with 1 mA and ff_hot with 0 and 1 mA, on schematic blocks with the extracted driver, missed no
+   cycle. The release came at 0.928 us at ss_cold, 0.778 us at tt and 0.579 to 0.594 us at ff_hot, with VOUT
+   0.04 to 0.11 V under VIN at that moment. The count was taken from the runs' wave.dat with the project's
+   missed-cycle functions, because the bench's post step still reads four vectors.
+
+Precharge switch of 400 um behind the ramp
+   On the precharge block testbench at ss_cold with 1 mA and the release forced at 0.95 us, a 400 um switch left
+   VOUT 0.73 V under VIN at 0.9 us and 0.54 V at 0.95 us. The switch conducts only once VIN passes its threshold
+   at about 0.87 V, and it then stays in saturation while the ramp runs ahead. At 800 um the lag was 0.157 V at
+   0.9 us and 0.056 V at 0.95 us (1600 um gave 0.023 and 0.021 V). The switch is now 800 um.
+
+Precharge well behind the supply
+   On the same testbench the well of the precharge switch read 0.45 V forward at 0.52 us. Below threshold at
+   -40 C neither of its ties conducts, and its capacitance to substrate, with the floating gate of the switch,
+   held it down until the source junction conducted. A cap_cmim of 30 by 30 um (about 1.35 pF) from VIN to the
+   well brought the figure to 0.237 V.
+
+Detector ratio without effect on the release
+   With the precharge switch, the release on the precharge block testbench at ss_cold with 1 mA came at 0.927 us
+   with the detector's pair at 32:1, 16:1 and 8:1 alike. VOUT follows VIN closely by then, so the trip is set by
+   the supply that the detector needs, not by its offset. The pair is 8:1, which keeps the offset small. At
+   ff_hot the release comes at 0.58 us, with VIN near 0.96 V, and the pump starts before the end of the ramp.
+
 40 MHz at full load held near 1.1 V
    With the release latch the pump no longer lifts VOUT at 40 MHz with 1 mA, at ss_cold and at ff_hot (VOUT
    about 1.13 V and 1.21 V, against 51 missed cycles but regulation at ss_cold before). After the release CKB

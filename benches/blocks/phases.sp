@@ -18,7 +18,7 @@ Rclk clksrc clk 500
 * Blocks under test
 xclk vin 0 vout clk mpon ng gc go cka ckb rel clkgen
 xndrv vin 0 cka ng ndrv
-xls vin vout 0 cka ckb gc go lsout
+xls vin vout 0 cka ckb rel gc go lsout
 xsw vin 0 cfb cft vout pg ng gc go switches
 
 * P-driver stand-in

@@ -9,4 +9,5 @@
 .include ../../cells/clkgen.spice
 .include ../../cells/lsout.spice
 .include ../../cells/switches.spice
+.include ../../cells/prech.spice
 .include ../../cells/aurlock.spice

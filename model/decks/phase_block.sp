@@ -26,7 +26,7 @@ xbias vin 0 ibias iea ilat ibuf iadl bias
 xpdrv vin 0 vout_pd ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
 xclk vin 0 vout_cg clk mpon ng gc go cka ckb rel clkgen
-xls vin vout_ls 0 cka ckb gc go lsout
+xls vin vout_ls 0 cka ckb rel gc go lsout
 xsw vin 0 cfb cft vout_sw pg ng gc go switches
 xcf cft cfb cap_cmim w=447u l=447u
 xcfp cfb 0 cparasitic c=1.3p
