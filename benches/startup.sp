@@ -55,8 +55,10 @@ echo "vdev_max = $&m_span"
 echo "vwell_fwd = $&m_fwd"
 
 * Precharge switch current in regulation, positive from VOUT to VIN
-* The drain of the PSP instance inside the kit's subcircuit is on VOUT.
-meas tran m_rev avg @n.xdut.xprech.xms.nsg13_hv_pmos[ide] from=$&tlast to=$&tend
+* PSP gives ide from the higher of drain and source to the lower, whichever
+* terminal that is, so the direction is taken from VOUT and VIN.
+let irev = @n.xdut.xprech.xms.nsg13_hv_pmos[ide]*(v(vout) - v(vin))/(abs(v(vout) - v(vin)) + 1u)
+meas tran m_rev avg irev from=$&tlast to=$&tend
 let rev_ua = m_rev*1e6
 echo "iprech_rev_ua = $&rev_ua"
 

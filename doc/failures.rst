@@ -181,6 +181,13 @@ Detector ratio without effect on the release
    the supply that the detector needs, not by its offset. The pair is 8:1, which keeps the offset small. At
    ff_hot the release comes at 0.58 us, with VIN near 0.96 V, and the pump starts before the end of the ramp.
 
+Precharge reverse current without a direction
+   The start-up testbench first averaged the precharge switch's ide as the reverse current. An operating point
+   of one sg13_hv_pmos with drain and source swapped gave the same positive ide (278 uA at tt) both ways,
+   because PSP reports it from the higher of the two terminals to the lower. The direction is now taken from
+   VOUT less VIN. In the window of the start-up runs VOUT stays at least 0.82 V above VIN, so their figures
+   are the same under both definitions.
+
 40 MHz at full load held near 1.1 V
    With the release latch the pump no longer lifts VOUT at 40 MHz with 1 mA, at ss_cold and at ff_hot (VOUT
    about 1.13 V and 1.21 V, against 51 missed cycles but regulation at ss_cold before). After the release CKB

@@ -47,7 +47,10 @@ let fwd = (v(vin) + v(vout) + abs(v(vin) - v(vout)))/2 - v(xdut.well)
 meas tran m_fwd max fwd
 
 * Reverse current at 3.0 V, positive from VOUT to VIN
-meas tran m_rev avg @n.xdut.xms.nsg13_hv_pmos[ide] from=$&tlast to=$&tstop
+* PSP gives ide from the higher of drain and source to the lower, so the
+* direction is taken from VOUT and VIN.
+let irev = @n.xdut.xms.nsg13_hv_pmos[ide]*(v(vout) - v(vin))/(abs(v(vout) - v(vin)) + 1u)
+meas tran m_rev avg irev from=$&tlast to=$&tstop
 let rel_us = m_rel*1e6
 let lag = m_vin - m_vout
 let rev_ua = m_rev*1e6
