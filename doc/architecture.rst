@@ -109,9 +109,15 @@ Start-up
 --------
 
 While VOUT is empty, the precharge switch in prech connects VIN to VOUT with its gate at VSS, so its source-gate
-voltage is VIN. In the start-up testbench on schematic blocks it brings VOUT within 0.1 V of VIN before the end
-of the 1 us supply ramp. GC and GO are held low at the same time, so MC and MO add their share. Both phases
+voltage is VIN. In the start-up runs on schematic blocks with the extracted driver, VOUT was 0.04 to 0.11 V
+under VIN at the release. GC and GO are held low at the same time, so MC and MO add their share. Both phases
 are held off, so MP never shorts CF through MC and MN never pulls CFT down.
+
+Because the release comes before the end of the supply ramp at tt and ff_hot, VOUT then falls behind the still
+rising VIN until the pump lifts it (up to 0.41 V under VIN, at 0.81 us, at ff_hot with 1 mA). The precharge
+well is tied to VOUT by then, so its source junction at VIN is forward-biased by nearly that difference, and
+that margin must be kept if the soft start holds the pump back after the release. A release qualified by the
+supply level, for example VIN against VREF, would move it to the end of the ramp at every corner.
 
 A VOUT detector in clkgen ends the precharge. Its 8:1 pair trips a little below VIN, but with the precharge
 switch the trip is set by the supply that the detector needs to work, about 1.34 V at ss_cold (0.93 us into
