@@ -51,6 +51,7 @@ sweep-doc:
 blocks:
 	$(PYTHON) tools/runbench.py benches/blocks/regulator.sp --corner $(CORNER)
 	$(PYTHON) tools/runbench.py benches/blocks/phases.sp --corner $(CORNER)
+	$(PYTHON) tools/runbench.py benches/blocks/onlevel.sp --corner $(CORNER)
 
 # Block benches at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: layout
