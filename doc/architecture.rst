@@ -82,6 +82,13 @@ capacitor while PG dumps MP's gate charge onto it each cycle. The latch is cross
 PMOS loads as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN
 with a PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
 
+The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
+start-up, the replica is left overdriven and VON would recover only through the gate-charge dumps. A pull-up then
+takes over. It is enabled while the IERR node sits within about 0.1 V of VIN, which happens only while the replica
+is overdriven, and its current is the excess of a half-size replica over half the floor current, mirrored 40
+times onto VON. It therefore fades out at the zero-IERR level, where MP carries only its floor, and it adds about
+0.5 uA of standing current.
+
 The NMOS switch's gate swings from VSS to VOUT. It is one side of a ratioed level shifter into the VOUT domain,
 set from the latch state only while the pull-up is off and cleared from the latch node that the pulse pulls down.
 With VIN on its gate the switch would see only MP's own source-gate voltage and stay off at light load. During

@@ -52,6 +52,23 @@ On-level switch dead at start-up
    phase A together with MN. The buffer now runs from VOUT directly, which gives the switch VOUT - VON of
    drive, about 1 V during precharge and 2 V once the pump runs.
 
+VON pull-up fired in the ringing
+   The first VON pull-up was enabled by a PMOS ten times the shortfall diode against a 0.25 uA sink, so it
+   fired whenever the diode carried under 25 nA. That is the on-level's own balance with CKB held high, and
+   in the on-level recovery testbench (schematic, ff_hot, 1 uA of IERR) the ringing on PG grew from 8.1 to
+   52.8 mV peak to peak. The enable now compares the IERR node with VIN through a sense PMOS sourced from the
+   IERR node, and fires only within about 0.1 V of VIN.
+
+VON pull-up never enabled
+   In the next attempt the sense PMOS was a tenth of its reference diode instead of ten times, so it could
+   not beat its sink even with the IERR node at VIN, and VON still took 843 ns to recover in the same
+   testbench at ff_hot. The ratio is now 10 to 1 the other way.
+
+Pull-up devices too far from a substrate tap
+   The first layout with the pull-up failed DRC on LU.b at three points, because the seven new NMOS placed
+   between XMsd and the tap before XMsink pushed the last of them more than 20 um from any tap. A substrate tap
+   now sits after XMgate.
+
 Phases and switches
 -------------------
 
