@@ -2,6 +2,7 @@
 CONFIG := signoff/aurlock.toml
 CORNER ?= tt
 AT ?= iload=1e-3
+FCLK ?= 20e6
 PYTHON ?= python3
 
 BENCHES := startup dcload psrr loadstep loop pdrv
@@ -26,9 +27,9 @@ tables: build/tables/gmid.csv
 build/tables/gmid.csv: tools/tables.py aurlock/spice.py
 	$(PYTHON) tools/tables.py
 
-# One bench at one corner, with the sign-off models and netlists
+# One bench at one corner and clock (FCLK=40e6 for the stretch point), with the sign-off models and netlists
 $(BENCHES): deps layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --at $(AT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at fclk=$(FCLK) --at $(AT)
 
 # The model at one corner: block simulations, the model's figures and the transistor ripple at 1 mA
 model: deps layout

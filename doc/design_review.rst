@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They
-worked cases by hand at the worst corner and reported the faults below, each with its failing case. A second
-reading of the plan added R11 to R13, and a review of the changed driver and clock generator added R14 to R18.
-R19 to R30 come from a review of the first transistor-level circuit. The fixes are in the circuits, and the last column names the row of the
-sign-off configuration that covers each case. Where that row is still pending, its value and reason are in
-``signoff/pending``.
+Each finding below comes from a reading of the plan or of a circuit against the specification, with cases
+worked by hand at the worst corner, or from a run that showed the failing case. R1 to R10 come from the first
+reading of the plan, R11 to R13 from a second reading, R14 to R18 from a reading of the changed driver and clock
+generator, and R19 to R30 from a reading of the first transistor-level circuit with its runs. R31 to R40 come from
+a reading of the drawn driver, the model and the CI run of commit 80bfc4c, and R41 to R45 from a reading of the
+revised plan for the start-up sequence, the headroom budget and the dead times. The fixes are in the circuits,
+and the last column names the row of the sign-off configuration, the test or the run that covers each case.
+Where that row is still pending, or the fix is not built yet, its value and reason are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +212,96 @@ sign-off configuration that covers each case. Where that row is still pending, i
      - Every bench has a 1 ns largest step, the supply tone is fitted over one period, and the settling was
        shortened by count where the drift rows allow.
      - the CI time recorded in the README
+   * - R31
+     - ss_cold, 1.45 V, 1 mA. The doubler is in dropout. With MP fully on the open-loop output is 2.576 V, so MP
+       keeps about 97 mV, below its knee, and the supply passes at 2.35 V/V (13.3 dB of rejection).
+     - breaks supply_rejection
+     - A headroom budget for the power stage: MP and its replica wider at 1:100, a stronger MN, MO opened after
+       MP, dead times of 1 to 3 ns. Not built yet.
+     - ``supply_rejection`` (pending), and an open-loop headroom row that is not built yet (pending)
+   * - R32
+     - Every corner. MP works at its knee as a current source, while the model treats it as a resistor, so the
+       model's rejection reads 4 to 19 dB under the transistors'.
+     - a datasheet curve off by up to 20 dB
+     - The model takes MP's phase-B current from its block deck. Not built yet.
+     - a model rejection row that is not built yet (pending)
+   * - R33
+     - tt, no load. MO opens about 3 ns before MP and back-charges CF's bottom plate, about 50 uA.
+     - iq margin, headroom
+     - GO follows MP's conduction. Not built yet.
+     - ``iq_noload``, and the dead time from MP on to MO on, which is not printed yet (pending)
+   * - R34
+     - ss_cold, 1 mA, start-up. The four missed cycles are the precharge's, because MC and MO cannot follow the
+       1 us supply ramp at -40 C.
+     - breaks missed_startup
+     - A precharge PMOS from VIN to VOUT with VSG = VIN, a VOUT-domain gate and its own well, released with the
+       pump. The start-up bench prints the release time.
+     - ``missed_startup`` at every corner and load, the start-up crossings in the Crossings document
+   * - R35
+     - ss_cold, MN off to MP on 5.65 ns, because CKB waits for the NG sense and the driver then flips.
+     - dead time over budget
+     - CKB launched from CLK behind the release latch, the permit in the driver's set stacks. Not built yet.
+     - ``dead_mn_mp`` (pending)
+   * - R36
+     - ss_cold, MP off to MN on 4.07 ns, and at ff_hot with no load no figure.
+     - dead time over budget, a figure lost at light load
+     - ndrv's last stage gated by MPON, and MP's edges taken at a level that every load reaches. Not built yet.
+     - ``dead_mp_mn`` (pending)
+   * - R37
+     - ff_hot, no load, start-up. After IERR reaches zero VON recovers only through MP's gate-charge dumps, so
+       VOUT peaks at 3.011 V and the node span reaches 3.349 V.
+     - device voltage over the rating
+     - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance, and a soft-start
+       reference.
+     - ``startup_peak``, ``device_voltage`` at every corner and load, the start-up crossing at fast and cold
+   * - R38
+     - ff_hot, no load. After the overshoot the amplifier's first stage winds down, so VOUT dips to 2.306 V.
+     - an output out of its window that no row saw
+     - A floor on the first stage that mirrors its ceiling. The start-up bench prints the lowest VOUT after its
+       first crossing of 2.5 V.
+     - ``startup_dip``, ``step_deviation``
+   * - R39
+     - The README's main command ended in a make error, because the start-up at tt missed one cycle.
+     - a first run that fails
+     - missed_startup met at tt, and the README says what a good run prints.
+     - ``missed_startup``, the README's main command
+   * - R40
+     - Documents with plots and captions from a run that did not draw them, measured rows printed as not
+       measured, crossings marked met without their limit, and pending rows without their attempts.
+     - figures that cannot be trusted
+     - The results and loop-gain tables name the netlists read from the run folder, a partly measured row shows
+       its worst figure, the crossings hold the phase margin, and the plots are redrawn from the run they name.
+     - the tests of tools/results.py (worst figure in both orders), of the driver's flip delay, and of the
+       Crossings document's verdict
+   * - R41
+     - ss_cold, 1 mA, at the release. A soft-start ramp from below FB leaves IERR at zero, VOUT falls and the
+       pump re-enters precharge inside the counted window.
+     - breaks missed_startup
+     - The soft-start reference is preset to FB until the release and ramps at 0.29 V/us or less, and the
+       release is one-shot.
+     - ``missed_startup`` at every corner and load
+   * - R42
+     - ss_cold, 1.45 V, 1 mA. The headroom parts of the revised budget give 2.636 V, under the 2.65 V row.
+     - the headroom row fails, iq margin
+     - MN and MC time constant at most 0.5 of phase A's conduction time, MP's drop counted. Not built yet.
+     - the open-loop headroom row, ``iq_noload`` (pending)
+   * - R43
+     - tt, no load. With GO following MPON at an early trip, MO still opens before CFT reaches VOUT.
+     - breaks iq_noload
+     - GO waits for CFT to reach VOUT. Not built yet.
+     - ``iq_noload`` (pending as a fix not built)
+   * - R44
+     - ss_cold with fast RC, 1 mA. The input pair's gm rises 1.7 times from hot to cold, so the cold corner can
+       carry the highest loop gain, and the crossing case reads 38.6 deg.
+     - breaks loop_phase_margin
+     - A PTAT tail that holds the pair's gm flat over temperature. Not built yet.
+     - ``loop_phase_margin``, the regulator crossings (pending)
+   * - R45
+     - ss_cold, soft start. A two-PMOS selector lets the precharge switch's well follow VOUT through its p+
+       junction at 0.5 to 0.65 V forward.
+     - breaks well_forward
+     - The precharge switch's well is tied to VOUT through a switch from the release on.
+     - ``well_forward`` at every corner and load
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given
