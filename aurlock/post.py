@@ -59,8 +59,8 @@ def show_missed(missed, on, data, start, period, count):
 
 def startup(folder):
     """Missed P-switch cycles by either test, the on-level test alone and the worst flip delay, then the release
-    time, the precharge's shortfall at the end of the ramp and the lowest output after the first crossing of the
-    target.
+    time, the precharge's shortfall against VIN at the release and the lowest output after the first crossing of
+    the target.
 
     An event that never happens gives a figure that misses: a release that never comes reads as the end of the
     run, and an output that never reaches the target gives its lowest value over the counted cycles.
@@ -70,16 +70,15 @@ def startup(folder):
     show_missed(swing | on, on, data, start, period, count)
     time, vin, vout = data["time"], data["vin"], data["vout"]
 
-    # Release, REL through half the supply
+    # Release, REL through half the supply, and the precharge's shortfall there
     released = wave.crossings(time, data["rel"] - 0.5 * vin, 0.0, True)
     if released.size:
-        show("release_us", 1e6 * released[0])
+        release = released[0]
     else:
         print("release: REL never rose, so the release reads as the end of the run", flush=True)
-        show("release_us", 1e6 * time[-1])
-
-    # Precharge shortfall at the end of the supply ramp
-    show("prech_gap_v", float(np.interp(start, time, vin) - np.interp(start, time, vout)))
+        release = time[-1]
+    show("release_us", 1e6 * release)
+    show("prech_gap_v", float(np.interp(release, time, vin) - np.interp(release, time, vout)))
 
     # Lowest output after its first crossing of the target
     crossed = wave.crossings(time, vout, TARGET, True)

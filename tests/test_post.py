@@ -430,7 +430,7 @@ def test_startup_at_any_clock(tmp_path, capsys):
     assert post.main(["startup", str(tmp_path)]) == 1
 
 
-# Start-up output: 1.42 V at the end of the ramp (0.5 us), a sag to 2.3 V on the way up, the first crossing of
+# Start-up output: 1.42 V at 0.5 us, a sag to 2.3 V on the way up, the first crossing of
 # 2.5 V at 1.5 us, then two dips after the overshoot
 def startup_output(first, second):
     return [(0.0, 0.0), (0.5e-6, 1.42), (0.9e-6, 2.4), (1.0e-6, 2.3), (1.5e-6, 2.5), (2.0e-6, 2.7),
@@ -439,13 +439,14 @@ def startup_output(first, second):
 
 @pytest.mark.parametrize("first, second", [(2.44, 2.47), (2.47, 2.44)])
 def test_startup_release_gap_and_dip(tmp_path, capsys, first, second):
-    print(f"startup: release at 0.3 us, 80 mV short at the ramp's end, dips {first} and {second} V read 2.44 V")
+    print(f"startup: release at 0.3 us with VOUT 0.648 V short of VIN, dips {first} and {second} V read 2.44 V")
     driver_wave(tmp_path, 250, output=startup_output(first, second), release=0.299e-6)
     assert post.main(["startup", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["missed"] == 0
     assert found["release_us"] == pytest.approx(0.3, abs=1e-4)
-    assert found["prech_gap_v"] == pytest.approx(0.08, abs=1e-4)
+    # VOUT is 0.3 / 0.5 of 1.42 V at the release, under a VIN of 1.5 V
+    assert found["prech_gap_v"] == pytest.approx(0.648, abs=1e-4)
     # The sag to 2.3 V comes before the first crossing and is not a dip
     assert found["vout_dip"] == pytest.approx(2.44, abs=1e-4)
 
