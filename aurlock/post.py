@@ -9,8 +9,9 @@ import numpy as np
 
 from . import wave
 
-# Output target, for the start-up dip
+# Output target for the start-up dip, and the margin under the settled output that stands in for it
 TARGET = 2.5
+SETTLED_MARGIN = 5e-3
 
 
 def read_times(folder, count):
@@ -63,7 +64,7 @@ def startup(folder):
     the target.
 
     An event that never happens gives a figure that misses: a release that never comes reads as the end of the
-    run, and an output that never reaches the target gives its lowest value over the counted cycles.
+    run, and an output that never reaches its level gives its lowest value over the counted cycles.
     """
     names = ["vin", "pg", "von", "ckb", "vout", "rel"]
     data, start, period, count, swing, on = swing_and_level(folder, names)
@@ -81,13 +82,18 @@ def startup(folder):
     show("prech_gap_v", float(np.interp(release, time, vin) - np.interp(release, time, vout)))
 
     # Lowest output after its first crossing of the target
-    crossed = wave.crossings(time, vout, TARGET, True)
+    # An output that settles a few millivolts under 2.5 V never crosses it, so the level is 2.5 V or 5 mV under
+    # the last 20 cycles' average, whichever is lower.
+    end = start + count * period
+    level = min(TARGET, wave.average(time, vout, end - 20 * period, end) - SETTLED_MARGIN)
+    crossed = wave.crossings(time, vout, level, True)
     if crossed.size:
         after = time >= crossed[0]
         show("vout_dip", float(np.min(vout[after])))
     else:
-        print(f"dip: VOUT never rose through {TARGET} V, so the dip reads as its lowest counted value", flush=True)
-        counted = (time >= start) & (time <= start + count * period)
+        print(f"dip: VOUT never rose through {level:.4g} V, so the dip reads as its lowest counted value",
+              flush=True)
+        counted = (time >= start) & (time <= end)
         show("vout_dip", float(np.min(vout[counted])))
 
 

@@ -451,16 +451,23 @@ def test_startup_release_gap_and_dip(tmp_path, capsys, first, second):
     assert found["vout_dip"] == pytest.approx(2.44, abs=1e-4)
 
 
-def test_startup_without_release_or_crossing_misses(tmp_path, capsys):
-    print("startup: REL never rises and VOUT stops at 2.45 V, so the release reads as the run's end, the dip 2.45")
-    knots = [(0.0, 0.0), (0.5e-6, 1.45), (2.0e-6, 2.45), (1.5e-5, 2.45)]
-    driver_wave(tmp_path, 250, output=knots, release=-1)
+def test_startup_settled_under_the_target(tmp_path, capsys):
+    print("startup: VOUT rising to 2.49 V, then sagging to 2.47 V and back, never crosses 2.5 V; its dip is 2.47 V")
+    knots = [(0.0, 0.0), (0.5e-6, 1.45), (2.0e-6, 2.49), (3.0e-6, 2.47), (4.0e-6, 2.49), (1.5e-5, 2.49)]
+    driver_wave(tmp_path, 250, output=knots, release=0.299e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    assert figures(capsys)["vout_dip"] == pytest.approx(2.47, abs=1e-4)
+
+
+def test_startup_without_release_or_output_misses(tmp_path, capsys):
+    print("startup: REL never rises and VOUT stays at zero, so the release reads as the run's end and the dip 0 V")
+    driver_wave(tmp_path, 250, output=[(0.0, 0.0), (1.5e-5, 0.0)], release=-1)
     assert post.main(["startup", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
-    assert "REL never rose" in output and "never rose through 2.5 V" in output
+    assert "REL never rose" in output and "VOUT never rose through" in output
     assert found["release_us"] == pytest.approx(13.5, abs=1e-3)
-    assert found["vout_dip"] == pytest.approx(1.45, abs=1e-3)
+    assert found["vout_dip"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_startup_wave_without_output_fails(tmp_path):
