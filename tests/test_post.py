@@ -430,7 +430,7 @@ def test_startup_at_any_clock(tmp_path, capsys):
     assert post.main(["startup", str(tmp_path)]) == 1
 
 
-# Start-up output: 1.42 V at the end of the ramp (0.5 us), a sag to 2.3 V on the way up, the first crossing of
+# Start-up output: 1.42 V at 0.5 us, a sag to 2.3 V on the way up, the first crossing of
 # 2.5 V at 1.5 us, then two dips after the overshoot
 def startup_output(first, second):
     return [(0.0, 0.0), (0.5e-6, 1.42), (0.9e-6, 2.4), (1.0e-6, 2.3), (1.5e-6, 2.5), (2.0e-6, 2.7),
@@ -439,27 +439,35 @@ def startup_output(first, second):
 
 @pytest.mark.parametrize("first, second", [(2.44, 2.47), (2.47, 2.44)])
 def test_startup_release_gap_and_dip(tmp_path, capsys, first, second):
-    print(f"startup: release at 0.3 us, 80 mV short at the ramp's end, dips {first} and {second} V read 2.44 V")
+    print(f"startup: release at 0.3 us with VOUT 0.648 V short of VIN, dips {first} and {second} V read 2.44 V")
     driver_wave(tmp_path, 250, output=startup_output(first, second), release=0.299e-6)
     assert post.main(["startup", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["missed"] == 0
     assert found["release_us"] == pytest.approx(0.3, abs=1e-4)
-    assert found["prech_gap_v"] == pytest.approx(0.08, abs=1e-4)
+    # VOUT is 0.3 / 0.5 of 1.42 V at the release, under a VIN of 1.5 V
+    assert found["prech_gap_v"] == pytest.approx(0.648, abs=1e-4)
     # The sag to 2.3 V comes before the first crossing and is not a dip
     assert found["vout_dip"] == pytest.approx(2.44, abs=1e-4)
 
 
-def test_startup_without_release_or_crossing_misses(tmp_path, capsys):
-    print("startup: REL never rises and VOUT stops at 2.45 V, so the release reads as the run's end, the dip 2.45")
-    knots = [(0.0, 0.0), (0.5e-6, 1.45), (2.0e-6, 2.45), (1.5e-5, 2.45)]
-    driver_wave(tmp_path, 250, output=knots, release=-1)
+def test_startup_settled_under_the_target(tmp_path, capsys):
+    print("startup: VOUT rising to 2.49 V, then sagging to 2.47 V and back, never crosses 2.5 V; its dip is 2.47 V")
+    knots = [(0.0, 0.0), (0.5e-6, 1.45), (2.0e-6, 2.49), (3.0e-6, 2.47), (4.0e-6, 2.49), (1.5e-5, 2.49)]
+    driver_wave(tmp_path, 250, output=knots, release=0.299e-6)
+    assert post.main(["startup", str(tmp_path)]) == 0
+    assert figures(capsys)["vout_dip"] == pytest.approx(2.47, abs=1e-4)
+
+
+def test_startup_without_release_or_output_misses(tmp_path, capsys):
+    print("startup: REL never rises and VOUT stays at zero, so the release reads as the run's end and the dip 0 V")
+    driver_wave(tmp_path, 250, output=[(0.0, 0.0), (1.5e-5, 0.0)], release=-1)
     assert post.main(["startup", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
-    assert "REL never rose" in output and "never rose through 2.5 V" in output
+    assert "REL never rose" in output and "VOUT never rose through" in output
     assert found["release_us"] == pytest.approx(13.5, abs=1e-3)
-    assert found["vout_dip"] == pytest.approx(1.45, abs=1e-3)
+    assert found["vout_dip"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_startup_wave_without_output_fails(tmp_path):
