@@ -38,6 +38,17 @@ XMD2 d2 d2 d1 VIN sg13_hv_pmos w=20u l=0.4u ng=2
 XMDS d2 iea VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMXC VSS d2 x VIN sg13_hv_pmos w=40u l=0.4u ng=4
 
+* First-stage floor, one PMOS diode below VIN shifted up by one NMOS VGS
+* x may fall only until the second stage is well on, so the Miller cap cannot wind down
+* while VOUT is above its target and IERR is zero. XMF1 runs at about 1.6 times XM6's density,
+* and its gate closes the loop through XMF2, so f2 sits one VGS above the diode level and
+* XMXF holds x 0.13 V under its working level at ff_hot. Its leak in regulation moves VOUT
+* by +1 mV at ff_hot and by +2.6 mV at ss_cold.
+XMF1 f2 f1 VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMF2 f2 f2 f1 VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMFS f1 iea VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMXF VIN f2 x VSS sg13_hv_nmos w=40u l=0.45u ng=4
+
 * V-to-I replica at 1/4 scale, 15 uA, its gate sits where IERR reaches the clamp
 * The clamp is 45 uA at ss_cold, 1.7 times the 26 uA that the extracted driver needs there at
 * full load. Near the clamp the follower already takes part of EAO's sink and halves the

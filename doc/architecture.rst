@@ -48,7 +48,7 @@ Blocks
      - rhigh divider, FB = 0.48 VOUT, feed-forward capacitor across the upper leg
    * - ea
      - VIN VSS VREF FB EAO IEA
-     - two-stage Miller amplifier, NMOS input pair, first-stage ceiling against wind-up, output clamped at
+     - two-stage Miller amplifier, NMOS input pair, first-stage ceiling and floor against wind-up, output clamped at
        45 to 53 uA of IERR through a quarter-scale replica of the V-to-I
    * - vi
      - VIN VSS EAO IERR
@@ -87,8 +87,7 @@ with a PMOS and connects PG to VON with an NMOS switch, with break-before-make b
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
 start-up, the replica is left overdriven and VON would recover only through the gate-charge dumps. A pull-up then
-takes over. It is enabled while the IERR node sits within about 0.1 V of VIN, which happens only while the replica
-is overdriven, and its current is the excess of a half-size replica over half the floor current, mirrored 40
+takes over. It is enabled while the IERR node sits close to VIN, which happens only while the replica is overdriven, and its current is the excess of a half-size replica over half the floor current, mirrored 40
 times onto VON. It therefore fades out at the zero-IERR level, where MP carries only its floor, and it adds about
 0.5 uA of standing current.
 
@@ -122,9 +121,9 @@ are held off, so MP never shorts CF through MC and MN never pulls CFT down.
 
 Because the release comes before the end of the supply ramp at tt and ff_hot, VOUT then falls behind the still
 rising VIN until the pump lifts it (up to 0.41 V under VIN, at 0.81 us, at ff_hot with 1 mA). The precharge
-well is tied to VOUT by then, so its source junction at VIN is forward-biased by nearly that difference, and
-that margin must be kept if the soft start holds the pump back after the release. A release qualified by the
-supply level, for example VIN against VREF, would move it to the end of the ramp at every corner.
+well is tied to VOUT by then, so its source junction at VIN is forward-biased by nearly that difference. A
+release qualified by the supply level, for example VIN against VREF, would move it to the end of the ramp at
+every corner.
 
 A VOUT detector in clkgen ends the precharge. Its 8:1 pair trips a little below VIN, but with the precharge
 switch the trip is set by the supply that the detector needs to work, about 1.34 V at ss_cold (0.93 us into
@@ -137,3 +136,12 @@ release the well is tied to VIN, which is the higher terminal during precharge, 
 to VIN keeps it up with the supply while neither tie conducts at -40 C. REL also ends lsout's hold on GC and GO
 in the same CLK-low phase, so MC and MO are never held on together while the pump runs. A separate detector in
 lsout, as used before, could hold them on again after a sag and short CF's top plate to VIN in phase B.
+
+After the release the amplifier still compares FB with VREF directly, so it sits on its clamp until VOUT passes
+its target, and VOUT overshoots to 2.6 to 2.8 V with no load. The first stage has a ceiling and a floor. The
+ceiling stops x before the second stage turns off while the output clamp holds EAO. The floor, a PMOS diode
+below VIN shifted up by one NMOS VGS, stops x about 0.13 V under its working level (ff_hot) while VOUT is above
+its target and IERR is zero, so that IERR restarts without first recharging the Miller capacitor through the
+whole swing. With no load VOUT still dips to about 2.36 V after the overshoot. Which path discharges it that
+fast was not isolated. A soft-start reference that ramps the amplifier's reference from the release is planned and not built
+yet. The attempts at it are in the design failures.

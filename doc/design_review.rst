@@ -5,8 +5,9 @@ Each finding below comes from a reading of the plan or of a circuit against the 
 worked by hand at the worst corner, or from a run that showed the failing case. R1 to R10 come from the first
 reading of the plan, R11 to R13 from a second reading, R14 to R18 from a reading of the changed driver and clock
 generator, and R19 to R30 from a reading of the first transistor-level circuit with its runs. R31 to R40 come from
-a reading of the drawn driver, the model and the CI run of commit 80bfc4c, and R41 to R45 from a reading of the
-revised plan for the start-up sequence, the headroom budget and the dead times. The fixes are in the circuits,
+a reading of the drawn driver, the model and the CI run of commit 80bfc4c, R41 to R45 from a reading of the
+revised plan for the start-up sequence, the headroom budget and the dead times, and R46 to R50 from a reading of
+the start-up circuits as first built, with cases worked by hand from the gm/ID tables. The fixes are in the circuits,
 and the last column names the row of the sign-off configuration, the test or the run that covers each case.
 Where that row is still pending, or the fix is not built yet, its value and reason are in ``signoff/pending``.
 
@@ -251,15 +252,15 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ff_hot, no load, start-up. After IERR reaches zero VON recovers only through MP's gate-charge dumps, so
        VOUT peaks at 3.011 V and the node span reaches 3.349 V.
      - device voltage over the rating
-     - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance, and a soft-start
-       reference.
+     - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance. The soft-start
+       reference is not built (see R41).
      - ``startup_peak``, ``device_voltage`` at every corner and load, the start-up crossing at fast and cold
    * - R38
      - ff_hot, no load. After the overshoot the amplifier's first stage winds down, so VOUT dips to 2.306 V.
      - an output out of its window that no row saw
-     - A floor on the first stage that mirrors its ceiling. The start-up bench prints the lowest VOUT after its
-       first crossing of 2.5 V.
-     - ``startup_dip``, ``step_deviation``
+     - A floor on the first stage that mirrors its ceiling. The start-up bench prints the lowest VOUT after it
+       first reaches its target. With no load the dip stays under the row until the overshoot is removed.
+     - ``startup_dip`` (pending), ``step_deviation``
    * - R39
      - The README's main command ended in a make error, because the start-up at tt missed one cycle.
      - a first run that fails
@@ -277,9 +278,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ss_cold, 1 mA, at the release. A soft-start ramp from below FB leaves IERR at zero, VOUT falls and the
        pump re-enters precharge inside the counted window.
      - breaks missed_startup
-     - The soft-start reference is preset to FB until the release and ramps at 0.29 V/us or less, and the
-       release is one-shot.
-     - ``missed_startup`` at every corner and load
+     - The release is one-shot. The soft-start reference, preset to FB until the release, is not built: the
+       attempt missed cycles with the early release (Design failures, Soft start).
+     - ``missed_startup`` at every corner and load, ``soft_start`` (pending)
    * - R42
      - ss_cold, 1.45 V, 1 mA. The headroom parts of the revised budget give 2.636 V, under the 2.65 V row.
      - the headroom row fails, iq margin
@@ -302,6 +303,45 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - breaks well_forward
      - The precharge switch's well is tied to VOUT through a switch from the release on.
      - ``well_forward`` at every corner and load
+   * - R46
+     - tt, supply ramp, soft-start attempt. The kick PMOS of the soft start has its source on VREF (1.2 V from
+       t = 0) and its well on VIN, so at 0.2 us (VIN 0.3 V) its junction is forward-biased and draws about 25 uA
+       from the reference until VIN passes 0.8 V.
+     - well forward bias over 0.4 V, latch-up risk
+     - A well of its own on VREF, and VREF less VIN in the bench's forward-bias list, once the soft start is
+       built.
+     - ``soft_start`` (pending; the attempt is not in the circuit)
+   * - R47
+     - ff_hot, regulation. The VON pull-up's enable devices run at 0.05 and 0.5 uA/um, outside weak inversion,
+       so the window is 0.16 to 0.26 V below VIN by the gm/ID tables, not 0.1 V, and the IERR node rests about
+       0.36 V below VIN, which leaves 0.13 V to the ringing with CKB held high.
+     - pull-up firing in regulation
+     - A defined offset (equal devices with a source resistor of about 200 kOhm) or both devices under
+       10 nA/um, then the on-level testbench again.
+     - ``pullup_window`` (pending); ``vout_low``, ``vout_high`` and ripple at ff_hot with no load
+   * - R48
+     - Power-up. The one-shot release latch has no clear: a latch that comes up released holds ready high,
+       the precharge switch becomes a diode once VOUT passes its threshold, and VOUT stays a threshold under
+       VIN.
+     - breaks missed_startup in silicon, not in the bench, which starts every node at zero
+     - A power-on clear on REL that overrides the keeper while the supply is low, and a bench case with the
+       latch preset high.
+     - ``release_power_on`` (pending)
+   * - R49
+     - ff_hot, 1 mA, after the early release at 0.58 us. VOUT falls up to 0.41 V under the rising VIN while the
+       precharge well is already on VOUT, so the well's junction sits near 0.40 V forward.
+     - no margin on well_forward
+     - A release qualified by the supply level, or the well kept on VIN until VOUT passes VIN.
+     - ``well_forward`` at every corner and load (0.362 V at ff_hot with 1 mA in the start-up run of this
+       change), and the start-up crossing at slow and hot
+   * - R50
+     - ss_cold, 1 mA, soft-start attempt. The 0.25 V kick leaves VRS 0.11 to 0.25 V above FB, which steers the
+       pair fully and puts IERR on its clamp, and the clamp's surplus closes the gap at only 0.24 V/us, so the
+       amplifier stays railed for most of the ramp.
+     - the soft start does not keep the amplifier off its clamp
+     - A kick of 50 mV or less with an input stage that works at a 0.6 V common mode, and a slope of about
+       0.17 V/us.
+     - ``soft_start`` (pending; the attempt is not in the circuit)
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

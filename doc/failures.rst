@@ -178,7 +178,9 @@ Cycles without an MP pulse after the supply ramp
    1 mA, tt with 1 mA and ff_hot with 0 and 1 mA, on schematic blocks with the extracted driver, missed no
    cycle. The release came at 0.928 us at ss_cold, 0.778 us at tt and 0.579 to 0.594 us at ff_hot, with VOUT
    0.04 to 0.11 V under VIN at that moment. The count was taken from the runs' wave.dat with the project's
-   missed-cycle functions, because the bench's post step still reads four vectors.
+   missed-cycle functions, because the bench's post step then still read four vectors. With the VON pull-up and
+   the amplifier's floor added, signoff sim of the start-up bench missed no cycle at any of the three corners
+   with 0 and 1 mA.
 
 Precharge switch of 400 um behind the ramp
    On the precharge block testbench at ss_cold with 1 mA and the release forced at 0.95 us, a 400 um switch left
@@ -256,6 +258,12 @@ Clamp set far above the need
    about 15 % over the corners. At 33 uA (ss_cold) it left MP only 1.078 V of source-gate voltage on the
    driver bench, under the 1.15 V of the switch resistance budget, and it is now 45 uA there.
 
+First-stage floor too low
+   A floor with a 1 um diode (2 uA) stopped x at 0.952 V at ff_hot on a regulator testbench step from 2.55 V to
+   2.45 V, 0.18 V under its working level of 1.130 V. With a 2 um diode and a follower of 40 um it stops at
+   1.005 V, and its leak moves the regulated VOUT by +1.0 mV at ff_hot, +2.2 mV at tt and +2.6 mV at ss_cold
+   on the same testbench.
+
 Rejection lost with the extracted driver
    At ss_cold with 1 mA the same psrr deck gave 21.6 dB with the schematic driver and 8.75 dB with the extracted
    one. The extracted driver needs 26.1 uA of IERR at full load there, against 22.5 uA, close to the clamp at
@@ -280,6 +288,55 @@ Stalled time step in the supply-rejection bench
    extracted driver. The same deck ran through with reltol at 1e-4 at 2.5 times the CPU time, and with a 10 GOhm
    shunt on every node (rshunt) at the same CPU time. The shunt is now a simulator option of every sign-off
    run and of the block benches.
+
+Soft start
+----------
+
+The soft-start reference was designed on its own testbench and in start-up runs without the precharge switch
+and the VON pull-up, then run with both. It is not in the circuit. These are its attempts, each on the
+start-up bench or the soft-start block testbench, on schematic blocks with the extracted driver.
+
+Soft-start follower dead during the supply ramp
+   The first soft-start reference was a follower whose input switched from FB to VREF at the release, with a
+   tenfold tail until then. On its block testbench VRS stayed under 0.2 V until the release at 0.9 us at tt and
+   ss_cold. The mirror's gate followed the rising VIN through its own capacitance, and at ss_cold the NMOS pair
+   cannot follow FB at 0.6 V at all. VRS is now preset by switches and a capacitive copy of the divider, and the
+   follower only drives VRS from the release.
+
+Ramp capacitor dragged FB
+   With the ramp capacitor switched onto FB, FB had to charge it through the divider's 250 kOhm and lagged VOUT.
+   On the block testbench at ss_cold FB read 0.458 V at 0.89 us against 0.571 V from the divider ratio. A top
+   capacitor from VOUT now repeats the divider's ratio. Note that at ss_cold its NMOS switch stops conducting
+   once VRS passes about 0.5 V, and VRS then follows FB through the small transmission gate alone.
+
+Reference pulled down by a repeated release
+   At tt with 1 mA VOUT stayed near 1.1 V and all 200 cycles were missed (startup, schematic, plain release from
+   clkgen). The release came and went several times, and each release grounded the divider copy's top plate,
+   which then pulled VRS from 0.54 V to 0.35 V on the next precharge. The top plate now floats from the release
+   and keeps its charge.
+
+Amplifier starved at the preset
+   With VRS preset to FB, startup at 1 mA missed 21 cycles at tt and 50 at ss_cold, and 36 at ff_hot with no
+   load. VOUT stayed near 1.1 V for 1.5 to 3 us after the release. With both inputs near 0.55 V the amplifier's
+   pair starves its tail at tt and ss_cold, so IERR rose too slowly to carry the load and the release was taken
+   back. A kick of about 0.25 V now lifts VRS at the release. A first kick from VIN coupled VIN's ramp into VRS
+   (0.41 V/us at ff_hot on the block testbench) and would have carried supply ripple, so it now comes from VREF.
+
+Soft start against the early release
+   With the precharge switch, the one-shot release, the VON pull-up and the soft start together, signoff sim of
+   the start-up bench missed 14 cycles at tt with no load, 1 at tt with 1 mA, 11 at ss_cold with no load, 19 at
+   ff_hot with no load and 3 with 1 mA, although the output no longer overshot (peak 2.497 to 2.523 V, dip
+   2.449 V or more). In the missed cycles at tt CKB ran, but PG stayed above 1.48 V, because IERR was zero, the
+   pull-up had taken VON to its zero-IERR level (about 0.94 V) and VOUT was only 1.6 V, which leaves the on-level
+   switches under threshold. The release comes before the end of the supply ramp at tt and ff_hot, and VOUT
+   follows the still rising VIN above the ramped target. The well forward bias also rose to 0.406 and 0.410 V at
+   ss_cold. The soft start was left out, and the start-up runs with the other three changes missed no cycle. A
+   supply-qualified release, and an on-level switch with drive at a VOUT near VIN, are the next steps.
+
+Dip after the overshoot
+   Without the soft start, the output after its overshoot (2.72 to 2.78 V with no load) falls to 2.356 V at
+   ff_hot, 2.370 V at tt and 2.390 V at ss_cold (signoff sim, start-up bench, no load). The amplifier's floor
+   keeps the first stage from winding down, but the dip row stays pending until the overshoot is removed.
 
 Measurements
 ------------

@@ -43,15 +43,20 @@ def read_table(path):
     return rows
 
 
-def read_limits(path):
-    """Corner names and [[spec]] rows of a locked limits file."""
+def read_toml(path):
+    """A limits or configuration file as a dict."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     try:
-        config = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} is not TOML: {error}") from None
+
+
+def read_limits(path):
+    """Corner names and [[spec]] rows of a locked limits file."""
+    config = read_toml(path)
     corners = [corner["name"] for corner in config.get("corner", [])]
     rows = config.get("spec", [])
     if not corners or not rows:

@@ -5,12 +5,11 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from datasheet import (DatasheetError, TableError, folder_of, margin, netlist, read_table,  # noqa: E402
-                       read_values, worst)
+                       read_toml, read_values, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = [ROOT / "signoff/aurlock.limits.toml", ROOT / "signoff/pdrv.limits.toml", ROOT / "signoff/aurlock.toml",
@@ -22,14 +21,8 @@ POINT = re.compile(r"^(tt|ss_cold|ff_hot)((?:_[a-z]+_[-0-9.e+]+)*)$")
 def read_rows(paths):
     """Every [[spec]] row of the limits and configuration files, by its 'about'."""
     rows = {}
-    for path in map(Path, paths):
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing")
-        try:
-            config = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{path} is not TOML: {error}") from None
-        for row in config.get("spec", []):
+    for path in paths:
+        for row in read_toml(path).get("spec", []):
             rows[row["about"]] = row
     return rows
 

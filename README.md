@@ -111,6 +111,13 @@ Run the whole pump at the typical corner (start-up from zero at 1 mA):
 
     make startup CORNER=tt AT=iload=1e-3
 
+A good run takes about ten minutes on one core. It prints one line of figures for the point, for example
+`startup tt fclk=20000000.0 iload=0.001: ... vout_avg=2.5008, vout_peak=2.6152, ... missed=0, ...`, then
+`Not a sign-off.` with the folder of the run, then one `row NAME, met on the schematic: ...` line for each row
+that the start-up bench feeds, and make exits 0. A row that misses is printed as missed and make ends in an
+error. The bench targets run at 20 MHz unless `FCLK` is given (`FCLK=40e6` for the stretch point). Every row of
+the bench is judged at the clock that ran, so in the default run the line of the 40 MHz row refers to 20 MHz.
+
 Run the tests (the project's own tests, the driver's layout, then `signoff run` on every configuration in
 `signoff/`):
 
@@ -124,7 +131,7 @@ The P-channel driver and its anti-deadlock block are drawn by `layout/pdrv.py` (
 that places the kit's PCells, made one at a time through KLayout, in a PMOS row and an NMOS row with their
 routing channels between. The latch's cross-coupled pair and clamp pair each share one PCell with dummies on
 either side, and the two pulse mirrors are interleaved about their reference (ABBA), so that all three share a
-centroid. It writes build/gds/pdrv.gds, 274.6 by 114.3 um, which is not committed. `signoff/pdrv.toml` holds it
+centroid. It writes build/gds/pdrv.gds, 313.6 by 119.1 um, which is not committed. `signoff/pdrv.toml` holds it
 to DRC, LVS and its extraction, and `signoff/aurlock.toml` simulates every bench with the extracted driver
 (capacitance only) and the other blocks as schematics. A planted slip in the layout, the cross pair's drains
 swapped, must fail LVS. The picture below was made by `layout/picture.py` (KLayout) from that layout.
