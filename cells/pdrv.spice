@@ -26,27 +26,6 @@ XMpull von pbias VIN VIN sg13_hv_pmos w=0.4u l=1u ng=1
 * Size the reservoir at 26 pF (20 x MP's gate) to keep each charge dump under 5 % of the PG swing.
 XCres von VIN cap_cmim w=132u l=132u
 
-* VON pull-up while the V-to-I sinks next to nothing
-* EN rises once the IERR node is within nUt ln 10 of VIN (about 0.1 V at 125 C), where the sense PMOS beats
-* an equal sink. A 0.2 V window would fire in the on-level's ringing with CKB held high, which reaches
-* VIN - 0.2 V at ff_hot.
-XMrd vref vref VIN VIN sg13_hv_pmos w=1u l=2u ng=1
-XMrs vref IBUF VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XMen en vref IERR VIN sg13_hv_pmos w=10u l=2u ng=1
-XMes en IBUF VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XMgate ups en VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-
-* Half the replica against half the floor, so the pull-up fades out at the zero-IERR balance
-XMhalf upd von VIN VIN sg13_hv_pmos w=5u l=0.4u ng=1
-XMref1 upd IBUF refm VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XMref2 refm IBUF ups VSS sg13_hv_nmos w=0.4u l=4u ng=1
-
-* Excess over the floor, 40 x onto VON for a 0.1 us approach into the reservoir
-XMed upd upd ups VSS sg13_hv_nmos w=1u l=1u ng=1
-XMem upg upd ups VSS sg13_hv_nmos w=4u l=1u ng=1
-XMud upg upg VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMup von upg VIN VIN sg13_hv_pmos w=10u l=0.4u ng=2
-
 * Clock input
 XMckn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMckp ckbn CKB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1

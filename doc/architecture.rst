@@ -86,10 +86,11 @@ PMOS loads as its level-shift and clamp pair, and runs from a tail of only 4 uA.
 with a PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
-start-up, the replica is left overdriven and VON would recover only through the gate-charge dumps. A pull-up then
-takes over. It is enabled while the IERR node sits close to VIN, which happens only while the replica is overdriven, and its current is the excess of a half-size replica over half the floor current, mirrored 40
-times onto VON. It therefore fades out at the zero-IERR level, where MP carries only its floor, and it adds about
-0.5 uA of standing current.
+start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, with a time
+constant of about 0.7 us, so MP goes on pumping and VOUT overshoots to about 3.0 V at ff_hot with no load. A
+VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
+regulation at light load and cost the loop 1.1 deg of phase margin at ff_hot with 0.1 mA, so it is not in
+the circuit (see the design failures).
 
 The NMOS switch's gate swings from VSS to VOUT. It is one side of a ratioed level shifter into the VOUT domain,
 set from the latch state only while the pull-up is off and cleared from the latch node that the pulse pulls down.
@@ -138,10 +139,10 @@ in the same CLK-low phase, so MC and MO are never held on together while the pum
 lsout, as used before, could hold them on again after a sag and short CF's top plate to VIN in phase B.
 
 After the release the amplifier still compares FB with VREF directly, so it sits on its clamp until VOUT passes
-its target, and VOUT overshoots to 2.6 to 2.8 V with no load. The first stage has a ceiling and a floor. The
+its target, and VOUT overshoots with no load (to about 3.0 V at ff_hot). The first stage has a ceiling and a floor. The
 ceiling stops x before the second stage turns off while the output clamp holds EAO. The floor, a PMOS diode
 below VIN shifted up by one NMOS VGS, stops x about 0.13 V under its working level (ff_hot) while VOUT is above
 its target and IERR is zero, so that IERR restarts without first recharging the Miller capacitor through the
-whole swing. With no load VOUT still dips to about 2.36 V after the overshoot. Which path discharges it that
-fast was not isolated. A soft-start reference that ramps the amplifier's reference from the release is planned and not built
+whole swing. With no load VOUT still dips under its window after the overshoot. Which path discharges it
+that fast was not isolated. A soft-start reference that ramps the amplifier's reference from the release is planned and not built
 yet. The attempts at it are in the design failures.

@@ -183,7 +183,7 @@ P-channel driver extracted from its layout, except where a caption names another
 
 .. figure:: pdrv_layout.png
 
-   The drawn P-channel driver with its anti-deadlock block, 313.6 by 119.1 um (layout/pdrv.py, picture by
+   The drawn P-channel driver with its anti-deadlock block, 274.6 by 114.3 um (layout/pdrv.py, picture by
    layout/picture.py).
 
 Open items

@@ -252,9 +252,11 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ff_hot, no load, start-up. After IERR reaches zero VON recovers only through MP's gate-charge dumps, so
        VOUT peaks at 3.011 V and the node span reaches 3.349 V.
      - device voltage over the rating
-     - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance. The soft-start
-       reference is not built (see R41).
-     - ``startup_peak``, ``device_voltage`` at every corner and load, the start-up crossing at fast and cold
+     - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance, and a soft-start
+       reference. Both were built and left out: the pull-up cost phase margin at light load (R47), and the soft
+       start missed cycles with the early release (R41).
+     - ``startup_peak``, ``device_voltage`` (pending), ``von_pullup`` and ``soft_start`` (pending), the start-up
+       crossing at fast and cold
    * - R38
      - ff_hot, no load. After the overshoot the amplifier's first stage winds down, so VOUT dips to 2.306 V.
      - an output out of its window that no row saw
@@ -318,7 +320,8 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - pull-up firing in regulation
      - A defined offset (equal devices with a source resistor of about 200 kOhm) or both devices under
        10 nA/um, then the on-level testbench again.
-     - ``pullup_window`` (pending); ``vout_low``, ``vout_high`` and ripple at ff_hot with no load
+     - ``loop_phase_margin`` (44.50 deg at ff_hot with 0.1 mA with the pull-up, 45.52 deg without it; the
+       pull-up is not in the circuit, ``von_pullup`` pending)
    * - R48
      - Power-up. The one-shot release latch has no clear: a latch that comes up released holds ready high,
        the precharge switch becomes a diode once VOUT passes its threshold, and VOUT stays a threshold under

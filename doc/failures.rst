@@ -69,6 +69,16 @@ Pull-up devices too far from a substrate tap
    between XMsd and the tap before XMsink pushed the last of them more than 20 um from any tap. A substrate tap
    now sits after XMgate.
 
+VON pull-up against the loop's phase margin
+   With the VON pull-up in the driver (enabled within about 0.1 V of VIN by its sizing), the start-up at ff_hot
+   with no load peaked at 2.783 V instead of 3.011 V, with a node span of 3.147 V, and no cycle was missed at
+   any corner. The loop bench at ff_hot with 0.1 mA then read 44.50 deg of phase margin against the 45 deg row,
+   where it had read 45.63 deg. The same bench with the pull-up removed and the amplifier's floor kept read
+   45.52 deg, and with the floor removed and the pull-up kept 44.52 deg, so the pull-up acts in regulation at
+   light load. A hand estimate from the gm/ID tables puts its enable window at 0.16 to 0.26 V below VIN, not
+   0.1 V (design review R47). The pull-up was taken out of the driver and its layout. A window with a defined
+   offset is the next attempt.
+
 Phases and switches
 -------------------
 
@@ -180,7 +190,7 @@ Cycles without an MP pulse after the supply ramp
    0.04 to 0.11 V under VIN at that moment. The count was taken from the runs' wave.dat with the project's
    missed-cycle functions, because the bench's post step then still read four vectors. With the VON pull-up and
    the amplifier's floor added, signoff sim of the start-up bench missed no cycle at any of the three corners
-   with 0 and 1 mA.
+   with 0 and 1 mA. The pull-up was then left out (VON pull-up against the loop's phase margin).
 
 Precharge switch of 400 um behind the ramp
    On the precharge block testbench at ss_cold with 1 mA and the release forced at 0.95 us, a 400 um switch left
@@ -334,7 +344,8 @@ Soft start against the early release
    supply-qualified release, and an on-level switch with drive at a VOUT near VIN, are the next steps.
 
 Dip after the overshoot
-   Without the soft start, the output after its overshoot (2.72 to 2.78 V with no load) falls to 2.356 V at
+   Without the soft start and with the VON pull-up, the output after its overshoot (2.72 to 2.78 V with no load)
+   falls to 2.356 V at
    ff_hot, 2.370 V at tt and 2.390 V at ss_cold (signoff sim, start-up bench, no load). The amplifier's floor
    keeps the first stage from winding down, but the dip row stays pending until the overshoot is removed.
 

@@ -27,11 +27,6 @@ PMOS = [
         ("XMqd", "p", 2, 1, 1, "VIN IERR", "IERR"),
         ("XMqm", "p", 2, 1, 1, "VIN sinkg", "IERR"),
         ("XMpull", "p", 0.4, 1, 1, "VIN von", "pbias"),
-        ("XMrd", "p", 1, 2, 1, "VIN vref", "vref"),
-        ("XMen", "p", 10, 2, 1, "IERR en", "vref"),
-        ("XMhalf", "p", 5, 0.4, 1, "VIN upd", "von"),
-        ("XMud", "p", 1, 0.4, 1, "VIN upg", "upg"),
-        ("XMup", "p", 10, 0.4, 2, "VIN von VIN", "upg"),
         ("TVIN2", "ntap"),
     ]),
     ("rsrc", [
@@ -100,14 +95,6 @@ NMOS = [
     ("XMbufn", "n", 4, 2, 1, "VSS pbias", "IBUF"),
     ("XMfloor", "n", 0.4, 4, 1, "VSS IERR", "IBUF"),
     ("XMsd", "n", 1, 0.45, 1, "VSS sinkg", "sinkg"),
-    ("XMrs", "n", 0.4, 4, 1, "VSS vref", "IBUF"),
-    ("XMes", "n", 0.4, 4, 1, "VSS en", "IBUF"),
-    ("XMgate", "n", 1, 0.45, 1, "VSS ups", "en"),
-    ("TVSS12", "ptap"),
-    ("XMref1", "n", 0.4, 4, 1, "refm upd", "IBUF"),
-    ("XMref2", "n", 0.4, 4, 1, "ups refm", "IBUF"),
-    ("XMed", "n", 1, 1, 1, "ups upd", "upd"),
-    ("XMem", "n", 4, 1, 1, "ups upg", "upd"),
     ("TVSS2", "ptap"),
     ("XMsink", "n", 40, 0.45, 8, "VSS von VSS von VSS von VSS von VSS", "sinkg"),
     ("TVSS3", "ptap"),
@@ -165,26 +152,20 @@ NMOS = [
 # Channel tracks from the top, nets that share a track listed on one line, with their widths
 TRACKS = """
 VIN:0.8
-rsrc ckbn swv1 pugm mpm
+rsrc ckbn swv1 rel pugm mpm
 pbias CKB VOUT swsm pgl
 IERR adl_ckbn swv2 swsl pgh
 von:0.8
-sinkg adl_late_p swgb MPON
+sinkg adl_d1 adl_late_p swgb clr MPON
 IBUF adl_d2 adl_mr tail adl_sl swoff
-vref adl_late_n
-en adl_ml
-ups disl
-upd reqn
-upg swvn
-refm disr
+adl_late_n req
+adl_ml swg
+disl
+adl_sr reqn
+swvn
+disr
 pug
 reln
-rel
-swg
-adl_sr
-req
-clr
-adl_d1
 swv
 ILAT PG:0.8
 IADL
