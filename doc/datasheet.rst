@@ -147,7 +147,7 @@ noise analysis, so the switches' noise and its folding by the clock are not in i
 Typical curves
 --------------
 
-The curves below come from the CI run of 2026-12-24 (commit 75a62f2), on schematic transistors with the
+The curves below come from the CI run of 2026-12-24 (commit d7b98d1), on schematic transistors with the
 P-channel driver extracted from its layout, except where a caption names another run. They were drawn by
 ``tools/plots.py`` from that run's waveforms and figures.
 
@@ -163,10 +163,10 @@ P-channel driver extracted from its layout, except where a caption names another
 .. figure:: plots/rejection.png
 
    Rejection of a 20 mV supply tone against its frequency. The lines are the model at 1 mA, from the model
-   bench's parameters in the CI run of commit 75a62f2. The points are the psrr bench on
-   transistors: 100 kHz at every corner and load of the CI run, and 300 kHz and 1 MHz at tt with 1 mA from
-   signoff sim of the psrr bench on the netlists of commit 80bfc4c (26.2 and 21.5 dB, the 1 MHz run over two
-   tone periods).
+   bench's parameters in the CI run of commit d7b98d1. The points are the psrr bench on
+   transistors: 100 kHz at every corner and load of that CI run, and 300 kHz and 1 MHz at tt with 1 mA from an
+   earlier signoff sim of the psrr bench on the netlists of commit 80bfc4c, before the start-up changes
+   (26.2 and 21.5 dB, the 1 MHz run over two tone periods).
 
 .. figure:: plots/load_step.png
 
@@ -174,8 +174,8 @@ P-channel driver extracted from its layout, except where a caption names another
 
 .. figure:: plots/startup.png
 
-   Start-up from zero with 1 mA, the supply ramped in 1 us. The start-up bench saves no output waveform, so
-   the plot shows the first 8 us of the dcload bench, which has the same ramp, sources and load.
+   Start-up from zero with 1 mA, the supply ramped in 1 us. The plot shows the first 8 us of the dcload bench,
+   which has the same ramp, sources and load as the start-up bench.
 
 .. figure:: plots/pgate_edges.png
 
@@ -189,8 +189,8 @@ P-channel driver extracted from its layout, except where a caption names another
 Open items
 ----------
 
-These rows of the CI run of 2026-12-24 are not met, and stand in the project's pending list with their
-reasons and recorded attempts.
+These rows of the CI run of 2026-12-24 (commit d7b98d1) are not met, and stand in the project's pending list
+with their reasons and recorded attempts.
 
 .. list-table::
    :header-rows: 1
@@ -198,21 +198,18 @@ reasons and recorded attempts.
    * - Row
      - Worst figure
      - Limit
-   * - No missed cycle after start-up from zero
-     - 4 cycles at ss_cold with 1 mA, all in the precharge after the supply ramp
-     - 0
    * - Rejection of a 100 kHz supply tone
-     - 13.27 dB at ss_cold with 1 mA
+     - SUPPLY_REJECTION
      - 20 dB
    * - Output peak during start-up
-     - 3.011 V at ff_hot with no load
+     - 3.009 V at ff_hot with no load
      - 2.9 V
    * - Largest voltage across a core device during start-up
-     - 3.349 V at ff_hot with no load
+     - 3.347 V at ff_hot with no load
      - 3.3 V
-   * - Drift of the dcload window
-     - -9.60 mV at ff_hot with no load, after the start-up overshoot
-     - 1 mV
+   * - Lowest output after it first reaches its target during start-up
+     - 2.354 V at ff_hot with no load
+     - 2.425 V
    * - Dead times from MP off to MN on and from MN off to MP on
      - 4.07 and 5.74 ns at ss_cold
      - 1 to 3 ns

@@ -67,7 +67,7 @@ Worst point of each row in the CI run of 2026-12-24 (commit 75a62f2), on schemat
 | Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | 0.040642 | mV | ff_hot iload=0.0001 | met on the schematic |
 | Model's largest output error against 2.50 V from 0 to 1 mA at the corner's supply, half the ripple included | at most 75 | 27.387 | mV | ff_hot | met on the schematic |
 
-The table was written by `tools/results.py` from that run's spec/table.md. The two rows of the model give the
+The table was written by `tools/results.py` from that run's spec folder (its table, figures and run folders). The two rows of the model give the
 model's own figures, its ripple against that of the whole pump on the same netlists, although sign-off words them
 as on the schematic. Rows that are not met are listed with their reasons in `signoff/pending`. Stretch rows are
 printed and gate nothing. The loop gain of every corner and load of that run is tabulated in doc/loop_gain.rst.
@@ -180,4 +180,5 @@ without the pulse.
 `make tables` writes the gm/ID and delay tables into build/tables (they are generated, not committed).
 `make blocks CORNER=ss_cold` runs the block benches at one corner. `make crossings` runs each block's shortest
 bench at the crossings of the ranges (slow and cold at the highest supply, fast and hot at the lowest, and
-passives at the opposite extreme of the MOS corner) and writes doc/crossings.rst.
+passives at the opposite extreme of the MOS corner), and the start-up bench at fast and cold with no load and at
+slow and hot with 1 mA, and writes doc/crossings.rst.
