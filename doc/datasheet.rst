@@ -199,7 +199,7 @@ with their reasons and recorded attempts.
      - Worst figure
      - Limit
    * - Rejection of a 100 kHz supply tone
-     - SUPPLY_REJECTION
+     - 12.34 dB at ss_cold with 1 mA
      - 20 dB
    * - Output peak during start-up
      - 3.009 V at ff_hot with no load
