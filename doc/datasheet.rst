@@ -147,8 +147,9 @@ noise analysis, so the switches' noise and its folding by the clock are not in i
 Typical curves
 --------------
 
-The curves below come from the CI run of 2026-12-24 (commit d7b98d1), on schematic transistors with the
-P-channel driver extracted from its layout, except where a caption names another run. They were drawn by
+The curves below come from the CI run of 2026-12-24 (commit 75a62f2), on schematic transistors with the
+P-channel driver extracted from its layout, except where a caption names another run. They were drawn before
+the precharge switch and the amplifier's floor were added, and have not been redrawn since. They were drawn by
 ``tools/plots.py`` from that run's waveforms and figures.
 
 .. figure:: plots/vout_load.png
@@ -163,10 +164,10 @@ P-channel driver extracted from its layout, except where a caption names another
 .. figure:: plots/rejection.png
 
    Rejection of a 20 mV supply tone against its frequency. The lines are the model at 1 mA, from the model
-   bench's parameters in the CI run of commit d7b98d1. The points are the psrr bench on
-   transistors: 100 kHz at every corner and load of that CI run, and 300 kHz and 1 MHz at tt with 1 mA from an
-   earlier signoff sim of the psrr bench on the netlists of commit 80bfc4c, before the start-up changes
-   (26.2 and 21.5 dB, the 1 MHz run over two tone periods).
+   bench's parameters in the CI run of commit 75a62f2. The points are the psrr bench on
+   transistors: 100 kHz at every corner and load of that CI run, and 300 kHz and 1 MHz at tt with 1 mA from
+   signoff sim of the psrr bench on the netlists of commit 80bfc4c (26.2 and 21.5 dB, the 1 MHz run over two
+   tone periods).
 
 .. figure:: plots/load_step.png
 
@@ -175,7 +176,7 @@ P-channel driver extracted from its layout, except where a caption names another
 .. figure:: plots/startup.png
 
    Start-up from zero with 1 mA, the supply ramped in 1 us. The plot shows the first 8 us of the dcload bench,
-   which has the same ramp, sources and load as the start-up bench.
+   which has the same ramp, sources and load as the start-up bench, before the precharge switch was added.
 
 .. figure:: plots/pgate_edges.png
 
