@@ -349,6 +349,15 @@ Dip after the overshoot
    ff_hot, 2.370 V at tt and 2.390 V at ss_cold (signoff sim, start-up bench, no load). The amplifier's floor
    keeps the first stage from winding down, but the dip row stays pending until the overshoot is removed.
 
+Stalled time step in a driver mismatch sample
+   In the CI run of 2026-12-24 (commit d7b98d1) the pdrv bench at ss_cold stopped on "timestep too small" at
+   node vin at 10.06 us in mismatch sample 15 of 20, so missed_mismatch had no figure there and signoff/aurlock.toml
+   could not pass. The other 19 samples ran. It is the same stall that the 10 GOhm shunt cured in the psrr bench,
+   and the start-up changes of that commit (the precharge switch, the one-shot release and the amplifier's
+   floor) are in the bench's netlist. psrr at ss_cold with 1 mA stalled the same way at 14.6 us on the cells
+   that still held the VON pull-up, and ran through without it. No fix was tried yet. A tighter reltol for the
+   driver bench alone is the first attempt to make.
+
 Measurements
 ------------
 
