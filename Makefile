@@ -71,13 +71,21 @@ datasheet-rows:
 	  { echo "datasheet-rows: set RUN, DRIVER_RUN and RUN_NAME"; exit 1; }
 	$(PYTHON) tools/datasheet.py $(RUN) $(DRIVER_RUN) --run "$(RUN_NAME)"
 
-# Project tests, then every sign-off configuration
+# Project tests, then both sign-off configurations side by side
+# The driver's configuration runs on DRIVER_CORES more processes beside the whole pump, so that CI does not wait for it.
+# Its log is printed once both have ended, and either one's failure fails the target.
+CORES ?= $(shell nproc)
+DRIVER_CORES ?= 2
 test: deps layout
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@echo "signoff: signoff/pdrv.toml on $(DRIVER_CORES) cores beside signoff/aurlock.toml, log in build/signoff-pdrv.log"
+	@signoff run -j $(DRIVER_CORES) signoff/pdrv.toml > build/signoff-pdrv.log 2>&1 & driver=$$!; \
+	signoff run -j $(CORES) signoff/aurlock.toml; pump=$$?; \
+	wait $$driver; driver_status=$$?; \
+	echo "signoff: signoff/pdrv.toml"; cat build/signoff-pdrv.log; \
+	echo "signoff: signoff/aurlock.toml exit $$pump, signoff/pdrv.toml exit $$driver_status"; \
+	test $$pump -eq 0 -a $$driver_status -eq 0
 
 signoff:
 	signoff run $(CONFIG)

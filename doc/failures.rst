@@ -352,11 +352,12 @@ Dip after the overshoot
 Stalled time step in a driver mismatch sample
    In the CI run of 2026-12-24 (commit d7b98d1) the pdrv bench at ss_cold stopped on "timestep too small" at
    node vin at 10.06 us in mismatch sample 15 of 20, so missed_mismatch had no figure there and signoff/aurlock.toml
-   could not pass. The other 19 samples ran. It is the same stall that the 10 GOhm shunt cured in the psrr bench,
-   and the start-up changes of that commit (the precharge switch, the one-shot release and the amplifier's
-   floor) are in the bench's netlist. psrr at ss_cold with 1 mA stalled the same way at 14.6 us on the cells
-   that still held the VON pull-up, and ran through without it. No fix was tried yet. A tighter reltol for the
-   driver bench alone is the first attempt to make.
+   could not pass. The other 19 samples ran. Rerun by hand from that run's deck, the sample stopped at the same
+   point with the default options and with itl4 = 50, gmin = 1e-11, or both, so it is not a Newton iteration
+   limit. It ran through with reltol 5e-4 (25 % more CPU) and with a 0.1 fF shunt capacitor on every node
+   (cshunt = 1e-16, 12.4 minutes for the whole run against 10.8 minutes for the failed one up to its stall). The driver bench now sets cshunt. With it sample 15 misses
+   no cycle (flip 5.68 ns, vsg_full 1.161 V, clamp 46.19 uA), and sample 14 reads within 0.01 ns, 0.1 mV and
+   0.03 % of its figures in that CI run. The cause inside the netlist was not found.
 
 Measurements
 ------------
