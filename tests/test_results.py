@@ -73,6 +73,27 @@ def test_partly_measured_row_shows_its_worst(tmp_path, values):
     assert "no figure at ff_hot_iload_0.001" in line
 
 
+@pytest.mark.parametrize("values", [[("tt", 2.0), ("ss_cold", 3.4)], [("tt", 3.4), ("ss_cold", 2.0)]])
+def test_row_figures_from_the_run_folders(tmp_path, values):
+    print(f"results: a row that values.csv lacks takes the worse of {values} from its run folders' post.log")
+    run, rows = partial_run(tmp_path, [])
+    for corner, value in values:
+        (run / f"bench/{corner}_iload_0.001/post.log").write_text(f"other = 9\ndead = {value}\n")
+    line = next(line for line in results(run, rows).stdout.splitlines() if line.startswith("| Dead time |"))
+    corner = next(corner for corner, value in values if value == 3.4)
+    assert f"| 3.4 | ns | {corner} iload=0.001 | missed where measured" in line
+    assert "no figure at ff_hot_iload_0.001" in line
+
+
+def test_garbled_figure_in_a_run_folder_fails(tmp_path):
+    print("results: a figure line in a run folder that is no number must fail")
+    run, rows = partial_run(tmp_path, [])
+    (run / "bench/tt_iload_0.001/post.log").write_text("dead = 1.2.3\n")
+    done = results(run, rows)
+    assert done.returncode == 1
+    assert "is not a number" in done.stderr
+
+
 def test_met_where_measured(tmp_path):
     print("results: of 2.0 and 2.5 ns inside 1 to 3 ns, 2.5 ns lies nearer its limit and reads met where measured")
     run, rows = partial_run(tmp_path, [("tt", 2.0), ("ss_cold", 2.5)])

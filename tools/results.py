@@ -57,6 +57,34 @@ def expected_folders(run_folder, row):
     return found
 
 
+def where_of(name):
+    """Corner and condition of a run folder's name, as values.csv writes them ('tt', 'iload=0.001 sample 8')."""
+    corner, conditions = POINT.match(name).groups()
+    words = conditions.strip("_").split("_") if conditions else []
+    return corner, " ".join(f"{key} {value}" if key == "sample" else f"{key}={value}"
+                            for key, value in zip(words[::2], words[1::2]))
+
+
+def logged_points(run_folder, row):
+    """Figures of a row that values.csv lacks, from the post.log or run.log of each run folder that it covers."""
+    name = row["figure"].split(".", 1)[1]
+    line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    points = []
+    for folder in sorted(expected_folders(run_folder, row)):
+        for log in ("post.log", "run.log"):
+            path = folder / log
+            found = line.findall(path.read_text(errors="replace")) if path.is_file() else []
+            if not found:
+                continue
+            try:
+                value = float(found[-1])
+            except ValueError:
+                raise DatasheetError(f"{path}: '{name} = {found[-1]}' is not a number") from None
+            points.append((*where_of(folder.name), value, row["unit"]))
+            break
+    return points
+
+
 def measured(run_folder, row, line, points):
     """Worst, where and status of a row that sign-off left without a worst value but with figures."""
     point = worst(points, row)
@@ -90,7 +118,7 @@ def main():
             row = rows.get(line["about"])
             if row is None:
                 raise DatasheetError(f"no limits or configuration file holds the row '{line['about']}'")
-            points = values.get(row["name"], [])
+            points = values.get(row["name"]) or logged_points(folder, row)
             bench = row["figure"].split(".")[0]
             for corner, where, _, _ in points:
                 kind = netlist(folder_of(folder, bench, corner, where))[0]
