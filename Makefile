@@ -83,8 +83,8 @@ test: deps layout
 	@signoff run -j $(DRIVER_CORES) signoff/pdrv.toml > build/signoff-pdrv.log 2>&1 & driver=$$!; \
 	signoff run -j $(CORES) signoff/aurlock.toml; pump=$$?; \
 	wait $$driver; driver_status=$$?; \
-	echo "signoff: signoff/pdrv.toml"; cat build/signoff-pdrv.log; \
 	echo "signoff: signoff/aurlock.toml exit $$pump, signoff/pdrv.toml exit $$driver_status"; \
+	echo "signoff: signoff/pdrv.toml"; cat build/signoff-pdrv.log; \
 	test $$pump -eq 0 -a $$driver_status -eq 0
 
 signoff:

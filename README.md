@@ -118,12 +118,14 @@ that the start-up bench feeds, and make exits 0. A row that misses is printed as
 error. The bench targets run at 20 MHz unless `FCLK` is given (`FCLK=40e6` for the stretch point). Every row of
 the bench is judged at the clock that ran, so in the default run the line of the 40 MHz row refers to 20 MHz.
 
-Run the tests (the project's own tests, the driver's layout, then `signoff run` on every configuration in
-`signoff/`):
+Run the tests (the project's own tests, the driver's layout, then `signoff run` on both configurations in
+`signoff/`, side by side):
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+CI runs `.ci/run`, which installs what it uses and then runs `make test`. signoff/aurlock.toml runs on every
+core (`CORES`, by default all of them) and signoff/pdrv.toml on two more processes beside it (`DRIVER_CORES`).
+Its log, build/signoff-pdrv.log, is printed once both have ended, and the target fails if either one fails.
 
 ## The drawn driver
 
