@@ -5,8 +5,16 @@ The model gives the pump's DC output against load and supply, its ripple, its lo
 and an estimate of its output noise. It is a Python package (model/) that closes the regulation loop on two
 parts, the regulation path and the doubler, whose parameters come from block simulations at the corner in
 question. The model bench (``signoff sim signoff/aurlock.toml model --corner tt``, or ``make model``) runs the
-block decks through sign-off's corner header and cell netlists, saves the parameters in params.json in its run
-folder, prints the model's figures, and then runs the whole pump at 1 mA to compare the ripple.
+block decks and the whole pump at 1 mA through sign-off's corner header and cell netlists, saves the blocks'
+parameters in params.json in its run folder, and prints the model's figures and the whole pump's ripple.
+
+The bench runs its decks two at a time, or as many at a time as AURLOCK_MODEL_JOBS gives (1 runs them one
+after the other). The divider and every level of the path start from the path's two sweeps, so those run before
+them, and each level tries its starts before it runs its own operating point. The doubler's decks and the whole
+pump need nothing from the path. The whole pump and the doubler's phase deck, the two longest runs, are started
+first, and the path's shorter decks fill in around them. Each deck keeps its own run folder, so the figures do
+not depend on the count. A deck that fails ends the bench with its name once the others have finished. Note
+that sign-off counts the bench as one command against its -j cores.
 
 Regulation path
 ---------------

@@ -1,5 +1,6 @@
 """Model bench: block simulations, the model, and the transistor pump at 1 mA"""
 
+import functools
 import math
 import os
 import sys
@@ -30,11 +31,17 @@ def show(name, value):
 
 def main():
     try:
-        values = corner()
+        conditions = corner()
 
-        # Simulate the blocks and keep their parameters
-        values.update(regulation.simulate(values))
-        values.update(pump.simulate(values))
+        # Simulate the blocks and the transistor pump side by side, and keep the blocks' parameters
+        # The transistor pump and the doubler's phase deck are the two longest runs, so they start first and the
+        # path's short decks fill in around them.
+        measured, stage_values, path_values = sim.side_by_side([
+            functools.partial(pump.transistor_ripple, conditions),
+            functools.partial(pump.simulate, conditions),
+            functools.partial(regulation.simulate, conditions),
+        ])
+        values = {**conditions, **path_values, **stage_values}
         path = sim.work_folder() / "params.json"
         params.save(path, values)
         print(f"model: parameters in {path}", flush=True)
@@ -50,7 +57,6 @@ def main():
             show(name, value)
 
         # Compare the ripple at full load with the transistor pump
-        measured = pump.transistor_ripple(values)
         show("ripple_tran_mv", 1e3 * measured["ripple"])
         show("vout_tran_v", measured["vout_mean"])
         model_ripple = figures["ripple_model_mv"] / 1e3

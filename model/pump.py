@@ -1,5 +1,6 @@
 """Power stage of the pump"""
 
+import functools
 import math
 
 from . import sim
@@ -40,10 +41,16 @@ def phase_timing(edges, period):
 
 
 def simulate(conditions):
+    # Run the stage decks side by side, the long phase deck first
+    phase, caps, switches = (found for found, _ in sim.side_by_side([
+        functools.partial(sim.run_deck, "phase_block", params={"ierr": IERR}),
+        functools.partial(sim.run_deck, "cap_kit"),
+        functools.partial(sim.run_deck, "sw_ron"),
+    ]))
+
     # Read the capacitors and switches
-    caps = sim.need(sim.run_deck("cap_kit")[0], ["cap_cf", "cap_cout"], "cap_kit")
-    names = ["sw_r_mn", "sw_r_mc", "sw_r_mo"]
-    switches = sim.need(sim.run_deck("sw_ron")[0], names, "sw_ron")
+    caps = sim.need(caps, ["cap_cf", "cap_cout"], "cap_kit")
+    switches = sim.need(switches, ["sw_r_mn", "sw_r_mc", "sw_r_mo"], "sw_ron")
     values = {
         "pump_cf": caps["cap_cf"],
         "pump_cout": caps["cap_cout"],
@@ -56,7 +63,7 @@ def simulate(conditions):
     # Time the phases and take the charge drawn from VOUT
     names = [f"phase_t_{edge}" for edge in EDGES]
     names += ["phase_q_draw_on", "phase_q_off", "phase_q_back", "phase_vcf_mo"]
-    phase = sim.need(sim.run_deck("phase_block", params={"ierr": IERR})[0], names, "phase_block")
+    phase = sim.need(phase, names, "phase_block")
     edges = {edge: phase[f"phase_t_{edge}"] for edge in EDGES}
     values.update(phase_timing(edges, values["pump_period"]))
 

@@ -1,5 +1,6 @@
 """Regulation path of the model"""
 
+import functools
 import math
 import re
 
@@ -373,38 +374,51 @@ def _point(conditions, name, vset, curve, transfer, nodeset=None):
         raise sim.SimError(f"{name}: the output noise density is not positive")
     noise = np.sqrt(density) / np.abs(pg_path / fb_path)
 
-    print(f"model: {name} at {op['g_op'] * 1e3:.3f} mS, IERR {op['ierr_op'] * 1e6:.2f} uA, "
-          f"PG {op['pg_op']:.4f} V, after a CKB edge {op['pg_tran']:.4f} V "
-          f"with {op['pg_ring'] * 1e3:.2f} mV peak to peak, FB {op['fb_shift'] * 1e6:+.1f} uV from the sweep",
-          flush=True)
+    sim.say(f"model: {name} at {op['g_op'] * 1e3:.3f} mS, IERR {op['ierr_op'] * 1e6:.2f} uA, "
+            f"PG {op['pg_op']:.4f} V, after a CKB edge {op['pg_tran']:.4f} V "
+            f"with {op['pg_ring'] * 1e3:.2f} mV peak to peak, FB {op['fb_shift'] * 1e6:+.1f} uV from the sweep")
     return op, freq, path, supply, noise
+
+
+def _level(conditions, index, level, transfer):
+    """One linearised level, or None when the open path finds no operating point or its on-level does not settle.
+
+    At ff_hot near zero IERR the driver's on-level generator oscillates near 1.3 MHz with CKB held high. The open
+    path's gain from FB to MP's conductance is several hundred S/V, so at some levels no start converges onto the
+    sweep. The loop then takes the gains of the nearest level that did.
+    """
+    vset, fb, g, nodes = transfer
+    target = float(np.interp(level, g[::-1], vset[::-1]))
+    try:
+        return _point(conditions, f"reg_point_{index}", target, (vset, g), (fb, g), _nodeset(vset, nodes, target))
+    except sim.SimError as error:
+        sim.say(f"model: {error}; the level {level * 1e3:.1f} mS is left out")
+        return None
 
 
 def simulate(conditions):
     """Parameters of the regulation path from its block decks at this corner."""
     vset, fb, g, ierr, nodes = _transfer(conditions)
-    values = _divider(conditions, (vset, fb))
-    values.update(reg_vref=conditions["vref"], reg_fb=fb.tolist(), reg_g=g.tolist(), reg_ierr=ierr.tolist())
 
-    # Linearise the path at each level inside its range
+    # Pick the levels inside the path's range
     levels = [level for level in LEVELS if 1.5 * g[-1] < level < 0.95 * g[0]]
     if not levels or not levels[0] <= FULL_LOAD_CONDUCTANCE <= levels[-1]:
         raise sim.SimError(f"the full-load conductance {FULL_LOAD_CONDUCTANCE:.4g} S is outside the path's range")
+
+    # Run the divider and every level side by side, as each needs only the transfer
+    calls = [functools.partial(_divider, conditions, (vset, fb))]
+    calls += [functools.partial(_level, conditions, index, level, (vset, fb, g, nodes))
+              for index, level in enumerate(levels)]
+    values, *points = sim.side_by_side(calls)
+    values.update(reg_vref=conditions["vref"], reg_fb=fb.tolist(), reg_g=g.tolist(), reg_ierr=ierr.tolist())
+
+    # Keep the levels that gave an operating point
     found = {"reg_levels": [], "reg_path_re": [], "reg_path_im": [], "reg_supply_re": [],
              "reg_supply_im": [], "reg_noise": []}
-    for index, level in enumerate(levels):
-        target = float(np.interp(level, g[::-1], vset[::-1]))
-
-        # Drop a level at which the open path finds no operating point or its on-level does not settle
-        # At ff_hot near zero IERR the driver's on-level generator oscillates near 1.3 MHz with CKB held high.
-        # The open path's gain from FB to MP's conductance is several hundred S/V, so at some levels no start
-        # converges onto the sweep. The loop then takes the gains of the nearest level that did.
-        try:
-            op, freq, path, supply, noise = _point(conditions, f"reg_point_{index}", target, (vset, g), (fb, g),
-                                                   _nodeset(vset, nodes, target))
-        except sim.SimError as error:
-            print(f"model: {error}; the level {level * 1e3:.1f} mS is left out", flush=True)
+    for point in points:
+        if point is None:
             continue
+        op, freq, path, supply, noise = point
         found["reg_levels"].append(op["g_op"])
         found["reg_path_re"].append(path.real.tolist())
         found["reg_path_im"].append(path.imag.tolist())
