@@ -8,7 +8,7 @@ vsup vsup 0 pwl(0 0 1u {vdd})
 vld vout vl 0
 bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 
-.param tsettle=6u
+.param tsettle=4.5u
 .param cycles=40
 .param tstop={tsettle + cycles/fclk}
 .csparam tstart={tsettle}

@@ -10,7 +10,7 @@ vld vout vl 0
 bld vl 0 i={iload}*min(1, max(v(vl), 0)/0.2)
 
 * Pump wired as the top cell, with the divider fed through the injection
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xdiv vsns fb 0 fbdiv
 xea vin 0 vref fb eao iea ea
 xvi vin 0 eao ierr vi

@@ -43,7 +43,7 @@ bpull rmp eao i=1e-5*ln(1 + exp((v(rmp) - v(eao))/0.01))
 vierr ierr ierrv 0
 
 * Blocks
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xea vin 0 vref fb eao iea ea
 xvi vin 0 eao ierrv vi
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv

@@ -2,11 +2,12 @@
 .subckt aurlock VIN VSS VOUT CFT CFB CLK VREF IBIAS
 
 * Bias
-xbias VIN VSS IBIAS iea ilat ibuf iadl bias
+xbias VIN VSS IBIAS iea ilat ibuf iadl iss bias
 
 * Regulation path
 xdiv VOUT fb VSS fbdiv
-xea VIN VSS VREF fb eao iea ea
+xss VIN VSS VOUT VREF fb rel vrs iss sstart
+xea VIN VSS vrs fb eao iea ea
 xvi VIN VSS eao ierr vi
 
 * Switch drivers and phases

@@ -41,15 +41,19 @@ Blocks
      - Ports
      - Function
    * - bias
-     - VIN VSS IBIAS IEA ILAT IBUF IADL
-     - NMOS master for the bench's 10 uA, PMOS sources of 10, 4, 10 and 5 uA into the tails
+     - VIN VSS IBIAS IEA ILAT IBUF IADL ISS
+     - NMOS master for the bench's 10 uA, PMOS sources of 10, 4, 10, 5 and 1 uA into the tails
    * - fbdiv
      - VOUT FB VSS
      - rhigh divider, FB = 0.48 VOUT, feed-forward capacitor across the upper leg
+   * - sstart
+     - VIN VSS VOUT VREF FB REL VRS ISS
+     - soft-start reference VRS: preset to FB until the release, kicked about 0.2 V above it at the release, then
+       ramped by a 1 uA follower into about 2.3 pF until it meets VREF
    * - ea
      - VIN VSS VREF FB EAO IEA
      - two-stage Miller amplifier, NMOS input pair, first-stage ceiling and floor against wind-up, output clamped at
-       45 to 53 uA of IERR through a quarter-scale replica of the V-to-I
+       45 to 53 uA of IERR through a quarter-scale replica of the V-to-I; its reference input is VRS in the top cell
    * - vi
      - VIN VSS EAO IERR
      - PMOS follower with rppd to VIN, a bleed on the mirror diode, and one NMOS mirror
@@ -87,8 +91,8 @@ with a PMOS and connects PG to VON with an NMOS switch, with break-before-make b
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
 start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, with a time
-constant of about 0.7 us, so MP goes on pumping and VOUT overshoots to about 3.0 V at ff_hot with no load. A
-VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
+constant of about 0.7 us, so MP goes on pumping. Before the soft start this let VOUT overshoot to about 3.0 V
+at ff_hot with no load. A VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
 regulation at light load and cost the loop 1.1 deg of phase margin at ff_hot with 0.1 mA, so it is not in
 the circuit (see the design failures).
 
@@ -138,11 +142,21 @@ to VIN keeps it up with the supply while neither tie conducts at -40 C. REL also
 in the same CLK-low phase, so MC and MO are never held on together while the pump runs. A separate detector in
 lsout, as used before, could hold them on again after a sag and short CF's top plate to VIN in phase B.
 
-After the release the amplifier still compares FB with VREF directly, so it sits on its clamp until VOUT passes
-its target, and VOUT overshoots with no load (to about 3.0 V at ff_hot). The first stage has a ceiling and a floor. The
-ceiling stops x before the second stage turns off while the output clamp holds EAO. The floor, a PMOS diode
-below VIN shifted up by one NMOS VGS, stops x about 0.13 V under its working level (ff_hot) while VOUT is above
-its target and IERR is zero, so that IERR restarts without first recharging the Miller capacitor through the
-whole swing. With no load VOUT still dips under its window after the overshoot. Which path discharges it
-that fast was not isolated. A soft-start reference that ramps the amplifier's reference from the release is planned and not built
-yet. The attempts at it are in the design failures.
+After the release the amplifier compares FB with VRS, the soft-start reference of sstart, and not with VREF.
+Until the release VRS is held on FB by a transmission gate, and a capacitor from VOUT repeats the divider's
+ratio on VRS, so FB's 250 kOhm never carries the ramp capacitor. The amplifier is then balanced. At the release
+a capacitor whose lower plate is lifted from VSS to VREF kicks VRS about 0.2 V above FB, which lifts IERR fast
+enough that the driver's on-level switches have drive in the first cycles at ss_cold, where the release comes
+only 0.07 us before the counted window. A 1 uA follower then ramps VRS at 0.38 V/us (ss_cold) to 0.53 V/us
+(ff_hot) until its pair balances at VREF, about 1.3 us after the release, and stays there, less its offset.
+The kick is set between two failures (see the design failures): a smaller one missed the first cycles at
+ss_cold, a larger one let the pump outrun the ramp at ff_hot. The soft start does not keep the amplifier off its
+clamp: at ss_cold with 1 mA the pump cannot follow the ramp and IERR stays on its clamp for most of it, and at
+ff_hot the pump outruns the ramp and IERR falls to zero for a while before the ramp ends.
+
+The first stage has a ceiling and a floor. The ceiling stops x before the second stage turns off while the
+output clamp holds EAO. The floor, a PMOS diode below VIN shifted up by one NMOS VGS, stops x about 0.13 V under
+its working level (ff_hot) while VOUT is above its target and IERR is zero, so that IERR restarts without first
+recharging the Miller capacitor through the whole swing. Without the soft start the amplifier sat on its clamp
+until VOUT passed its target, VOUT overshot to about 3.0 V at ff_hot with no load and then dipped under its
+window.

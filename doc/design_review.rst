@@ -253,16 +253,16 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        VOUT peaks at 3.011 V and the node span reaches 3.349 V.
      - device voltage over the rating
      - A VON pull-up enabled only while IERR is near zero, stopped at the replica's balance, and a soft-start
-       reference. Both were built and left out: the pull-up cost phase margin at light load (R47), and the soft
-       start missed cycles with the early release (R41).
-     - ``startup_peak``, ``device_voltage`` (pending), ``von_pullup`` and ``soft_start`` (pending), the start-up
-       crossing at fast and cold
+       reference. The pull-up was built and left out, because it cost phase margin at light load (R47). The
+       soft start (cell sstart) is in the circuit and removed the overshoot.
+     - ``startup_peak``, ``device_voltage``, ``von_pullup`` (pending), the start-up crossing at fast and cold
    * - R38
      - ff_hot, no load. After the overshoot the amplifier's first stage winds down, so VOUT dips to 2.306 V.
      - an output out of its window that no row saw
      - A floor on the first stage that mirrors its ceiling. The start-up bench prints the lowest VOUT after it
-       first reaches its target. With no load the dip stays under the row until the overshoot is removed.
-     - ``startup_dip`` (pending), ``step_deviation``
+       first reaches its target. The floor alone did not hold the row with no load; the soft start, which
+       removed the overshoot, did.
+     - ``startup_dip``, ``step_deviation``
    * - R39
      - The README's main command ended in a make error, because the start-up at tt missed one cycle.
      - a first run that fails
@@ -280,9 +280,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ss_cold, 1 mA, at the release. A soft-start ramp from below FB leaves IERR at zero, VOUT falls and the
        pump re-enters precharge inside the counted window.
      - breaks missed_startup
-     - The release is one-shot. The soft-start reference, preset to FB until the release, is not built: the
-       attempt missed cycles with the early release (Design failures, Soft start).
-     - ``missed_startup`` at every corner and load, ``soft_start`` (pending)
+     - The release is one-shot. The soft-start reference is preset to FB until the release and kicked about
+       0.2 V above it at the release, so IERR rises before the first counted cycle (Design failures, Soft start).
+     - ``missed_startup`` at every corner and load
    * - R42
      - ss_cold, 1.45 V, 1 mA. The headroom parts of the revised budget give 2.636 V, under the 2.65 V row.
      - the headroom row fails, iq margin
@@ -310,9 +310,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        t = 0) and its well on VIN, so at 0.2 us (VIN 0.3 V) its junction is forward-biased and draws about 25 uA
        from the reference until VIN passes 0.8 V.
      - well forward bias over 0.4 V, latch-up risk
-     - A well of its own on VREF, and VREF less VIN in the bench's forward-bias list, once the soft start is
-       built.
-     - ``soft_start`` (pending; the attempt is not in the circuit)
+     - A well of its own on VREF. The kick PMOS's source is VREF and its drain stays between VSS and VREF, so
+       neither of its junctions can be forward-biased, and VREF less VIN is not added to the bench's list.
+     - none by simulation: the forward-bias list of the start-up bench does not hold this junction
    * - R47
      - ff_hot, regulation. The VON pull-up's enable devices run at 0.05 and 0.5 uA/um, outside weak inversion,
        so the window is 0.16 to 0.26 V below VIN by the gm/ID tables, not 0.1 V, and the IERR node rests about
@@ -343,8 +343,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        amplifier stays railed for most of the ramp.
      - the soft start does not keep the amplifier off its clamp
      - A kick of 50 mV or less with an input stage that works at a 0.6 V common mode, and a slope of about
-       0.17 V/us.
-     - ``soft_start`` (pending; the attempt is not in the circuit)
+       0.17 V/us. Not built: the soft start in the circuit kicks about 0.2 V, because a smaller kick missed the
+       first cycles at ss_cold with this amplifier, and IERR stays on its clamp for most of the ramp there.
+     - ``soft_start`` (pending)
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

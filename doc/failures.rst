@@ -303,8 +303,9 @@ Soft start
 ----------
 
 The soft-start reference was designed on its own testbench and in start-up runs without the precharge switch
-and the VON pull-up, then run with both. It is not in the circuit. These are its attempts, each on the
-start-up bench or the soft-start block testbench, on schematic blocks with the extracted driver.
+and the VON pull-up, then run with both, and left out. It was then taken up again without the pull-up and is in
+the circuit (cell sstart). These are its attempts, each on the start-up bench or the soft-start block
+testbench, on schematic blocks with the extracted driver.
 
 Soft-start follower dead during the supply ramp
    The first soft-start reference was a follower whose input switched from FB to VREF at the release, with a
@@ -347,7 +348,39 @@ Dip after the overshoot
    Without the soft start and with the VON pull-up, the output after its overshoot (2.72 to 2.78 V with no load)
    falls to 2.356 V at
    ff_hot, 2.370 V at tt and 2.390 V at ss_cold (signoff sim, start-up bench, no load). The amplifier's floor
-   keeps the first stage from winding down, but the dip row stays pending until the overshoot is removed.
+   keeps the first stage from winding down, but the dip stayed under its row until the soft start below
+   removed the overshoot.
+
+Soft-start ramp stalled behind its mirror
+   Taken up again without the VON pull-up, the soft start of the early-release attempt missed 17, 16 and 11
+   cycles at tt, ff_hot and ss_cold with no load, and gave a well forward bias of 0.402 V at ss_cold, although
+   the peak (2.509 V or less), the dip (2.482 V or more) and the node span (3.015 V or less) met their rows
+   (signoff sim of the start-up bench). VRS stalled near 0.71 V from 0.9 to 1.3 us, because the follower's
+   40u/4u load mirror had its gate pulled up with VIN through its own capacitance. FB then passed VRS, IERR fell
+   to zero with VOUT near 1.7 V, and the driver's on-level switches had no drive. The follower now runs on a
+   1 uA tail with a 10u/1u mirror, the ramp capacitor is about 33 um square, and the kick comes from VREF
+   through a PMOS whose well is on VREF. With a kick of about 0.15 V (kick capacitor 15 um square) the
+   start-up met every row at tt and ff_hot.
+
+First pulses late at ss_cold
+   With the 0.15 V kick, signoff sim of the start-up bench missed 1 cycle at ss_cold with no load and 2 with
+   1 mA, and the well forward bias rose to 0.426 V at ss_cold and 0.404 V at tt with 1 mA. At ss_cold the
+   release comes at 0.928 us, one clock period before the counted window. In the first period after it PG
+   did not fall at all, and in the first counted period PG was still at 1.08 V 10 ns after CKB rose, with VON
+   at 0.52 V. VON sat near 0.55 V because IERR was still small, and with VOUT at 1.18 V the on-level switch had
+   only about 0.65 V of gate drive. The amplifier, whose pair starves while both inputs sit near 0.55 V,
+   took about 0.3 us to bring IERR up. A larger kick brings IERR up sooner.
+
+Kick too large
+   With a kick capacitor of 25 um square (about 0.48 V) VOUT peaked at 2.775 V at tt with no load and then
+   dipped to 2.355 V (2.365 V at ss_cold). With 21 um (about 0.34 V) every row was met at tt and ss_cold, but
+   VOUT peaked at 2.744 V at ff_hot with no load and dipped to 2.356 V there (2.419 V with 1 mA). At 18 um the peak at ff_hot was
+   2.512 V, but with no load the pump outran the ramp: FB passed VRS 0.35 us before VOUT reached its target,
+   IERR fell to zero, and VOUT sank to 2.369 V while VRS finished its ramp and the amplifier came off its
+   floor. At 16.5 um every row was met at all six points, with the first-cycle flip at ss_cold taking up to
+   6.89 ns of the on-level test's 10 ns. The kick capacitor is now 17.2 um square, between the two, and the
+   ramp capacitor gives up the same area so that the divider copy keeps its ratio. The soft start still lets the amplifier sit on its clamp for most of
+   the ramp at ss_cold with 1 mA, which the design review's plan (R50) does not allow, and that stays open.
 
 Stalled time step in a driver mismatch sample
    In the CI run of 2026-12-24 (commit d7b98d1) the pdrv bench at ss_cold stopped on "timestep too small" at

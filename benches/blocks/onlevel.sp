@@ -22,7 +22,7 @@ iierr ierr 0 pwl(0 0 1.2u 0 1.3u 45u 3u 45u 3.01u 0 8u 0 8.01u 1u)
 cierr ierr 0 50f
 
 * Driver with MP, its drain held 2 VIN less the output below VIN
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xpdrv vin 0 vout ckb ierr pg mpon ilat ibuf iadl pdrv
 xsw vin 0 cfb vout vout pg 0 vout vout switches
 vcfb vin cfb dc {2*vdd-2.5}

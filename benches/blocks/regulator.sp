@@ -22,7 +22,7 @@ cservo servo 0 1k
 rservo servo 0 1m
 
 * Regulation path
-xbias vin 0 ibn iea ilat ibuf iadl bias
+xbias vin 0 ibn iea ilat ibuf iadl iss bias
 xdiv vout fb 0 fbdiv
 xea vin 0 vrf fb eao iea ea
 xvi vin 0 eao ierr vi

@@ -2,6 +2,7 @@
 .include ../../cells/bias.spice
 .include ../../cells/fbdiv.spice
 .include ../../cells/ea.spice
+.include ../../cells/sstart.spice
 .include ../../cells/vi.spice
 .include ../../cells/antidl.spice
 .include ../../cells/pdrv.spice

@@ -12,7 +12,7 @@ vdiv vo 0 dc {vset} ac 1
 * Divider with the amplifier's input as its load
 * The amplifier rails with FB above VREF, and the V-to-I sinks from VIN. The driver and MP are left out, because
 * their latch is what keeps the path's operating point from converging, and the ratio does not depend on them.
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xdiv vo fb 0 fbdiv
 xea vin 0 vref fb eao iea ea
 xvi vin 0 eao vin vi

@@ -22,7 +22,7 @@ xmref nref nref 0 0 sg13_hv_nmos w=40u l=1u ng=4
 xmout ierr nref 0 0 sg13_hv_nmos w=40u l=1u ng=4
 
 * Place the blocks, the flying capacitor and its parasitic
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xpdrv vin 0 vout_pd ckb ierr pg mpon ilat ibuf iadl pdrv
 xndrv vin 0 cka ng ndrv
 xclk vin 0 vout_cg clk mpon ng gc go cka ckb rel clkgen

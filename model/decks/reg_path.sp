@@ -23,7 +23,7 @@ vckb ckb 0 dc {vdd} pwl(0 {vdd} 50n {vdd} 51n 0 300n 0 301n {vdd})
 .nodeset v(pg)=0.5 v(mpon)={vdd}
 
 * Regulation path
-xbias vin 0 ibias iea ilat ibuf iadl bias
+xbias vin 0 ibias iea ilat ibuf iadl iss bias
 xdiv vo fb 0 fbdiv
 xea vin 0 vref fb eao iea ea
 xvi vin 0 eao ierrv vi

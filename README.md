@@ -88,8 +88,13 @@ sampled. The load-step bench then ran for 15 us with its first edge at 7 us, and
 | loop | 11 us | 366 s |
 | pdrv | 12 us (220 cycles) | 414 s |
 
-The steady-state benches start the pump from zero and wait for it to settle before they measure: dcload and
-psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 7.5 us. Each of them prints the drift
+The steady-state benches start the pump from zero and wait for it to settle before they measure: dcload after
+4.5 us (90 cycles), psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 7.5 us. With the
+soft start the output has settled about 3 us into the start-up at every corner, and dcload's window moved from
+6 us to 4.5 us. Its drift there is -0.53 mV at ss_cold with 1 mA, the largest of the points run, against
+-0.011 mV with 0.5 mA and under 0.01 mV at tt and ff_hot (signoff sim of the dcload bench, schematic with the
+extracted driver). The supply-rejection window stays at 6 us, where its drift is 0.62 mV at ss_cold with 1 mA,
+and the loop and load-step windows were not shortened. Each of them prints the drift
 of its own window, which a project row holds to 1 mV. The supply tone is fitted over one period.
 
 The whole CI run named under Results (`.ci/run` on a clean clone with an empty home) took about 5900 s (98
@@ -112,7 +117,8 @@ Run the whole pump at the typical corner (start-up from zero at 1 mA):
     make startup CORNER=tt AT=iload=1e-3
 
 A good run takes about ten minutes on one core. It prints one line of figures for the point, for example
-`startup tt fclk=20000000.0 iload=0.001: ... vout_avg=2.5008, vout_peak=2.6152, ... missed=0, ...`, then
+`startup tt fclk=20000000.0 iload=0.001: ... vout_avg=2.4987, vout_peak=2.5242, ... missed=0, ...
+vout_dip=2.4616` (signoff sim of the start-up bench at tt with 1 mA on the circuit of the soft-start change), then
 `Not a sign-off.` with the folder of the run, then one `row NAME, met on the schematic: ...` line for each row
 that the start-up bench feeds, and make exits 0. A row that misses is printed as missed and make ends in an
 error. The bench targets run at 20 MHz unless `FCLK` is given (`FCLK=40e6` for the stretch point). Every row of
