@@ -29,7 +29,7 @@ def gate(time, supply):
 
 
 def make_run(folder):
-    """A spec folder with the dcload, loadstep and psrr runs that the plots read, at every corner."""
+    """A spec folder with the dcload, startup, loadstep and psrr runs that the plots read, at every corner."""
     time = np.arange(0, 8e-6 + 0.5e-9, 1e-9)
     for corner, vdd in CORNERS.items():
         supply = np.minimum(time / 1e-6, 1) * vdd
@@ -41,6 +41,14 @@ def make_run(folder):
             (run / "times.txt").write_text("6E-06 5E-08 40\n")
             efficiency = 40 + 20 * float(load) / 1e-3
             (run / "run.log").write_text(f"vout_min = 2.49\nvout_max = 2.51\nvout_mean = 2.5\neff_pct = {efficiency}\n")
+
+        run = folder / "startup" / f"{corner}_iload_0.001"
+        run.mkdir(parents=True)
+        start_time = np.arange(0, 11e-6, 2e-9)
+        start_supply = np.minimum(start_time / 1e-6, 1) * vdd
+        start_vout = 2.5 * np.minimum(start_time / 3e-6, 1)
+        write_wave(run / "wave.dat", start_time, [start_supply, gate(start_time, start_supply), start_supply - 1,
+                                                  start_supply, start_vout, start_supply])
 
         run = folder / "loadstep" / corner
         run.mkdir(parents=True)
@@ -78,7 +86,7 @@ def test_plots_are_small_pngs(tmp_path):
 
 
 def test_missing_inputs_fail(tmp_path):
-    print("plots: a missing run folder, a missing or garbled wave and a garbled tone file must fail")
+    print("plots: a missing run folder, a missing or garbled wave, a missing start-up run and a garbled tone file must fail")
     tones = tmp_path / "tones.csv"
     tones.write_text("corner,iload_a,freq_hz,rejection_db\ntt,0.001,300000,25\n")
     done = plots(tmp_path / "absent", tmp_path / "plots", tones)
@@ -98,6 +106,12 @@ def test_missing_inputs_fail(tmp_path):
     (tmp_path / "run" / "dcload" / "ff_hot_iload_0.0005" / "run.log").write_text("vout_min = low\n")
     done = plots(tmp_path / "run", tmp_path / "plots", tones)
     assert done.returncode == 1 and "printed no vout_mean" in done.stderr
+
+    shutil.rmtree(tmp_path / "run")
+    make_run(tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "startup" / "ss_cold_iload_0.001")
+    done = plots(tmp_path / "run", tmp_path / "plots", tones)
+    assert done.returncode == 1 and "no startup folder at ss_cold with 1 mA" in done.stderr
 
     shutil.rmtree(tmp_path / "run")
     make_run(tmp_path / "run")

@@ -2,8 +2,8 @@
 """Datasheet plots from a sign-off run
 
 This script generated the PNG files in doc/plots from the spec folder of a sign-off run: vout_load.png and
-efficiency.png from the figures that the dcload bench printed, startup.png and pgate_edges.png from the dcload
-waveforms, load_step.png from the loadstep waveforms, and rejection.png from the psrr figures, the extra tone
+efficiency.png from the figures that the dcload bench printed, startup.png from the startup waveforms at 1 mA,
+pgate_edges.png from the dcload waveforms, load_step.png from the loadstep waveforms, and rejection.png from the psrr figures, the extra tone
 points of doc/plots/psrr_tones.csv and, where a model folder is given, the model's rejection_CORNER.csv curves.
 """
 
@@ -175,17 +175,15 @@ def plot_load_step(spec, out, limit):
 
 
 def plot_startup(spec, out, limit):
-    # The startup bench writes no VOUT waveform, so the start-up is taken from the dcload bench, whose
-    # sources and load are the same up to its measuring window.
-    found = runs(spec, "dcload")
+    found = runs(spec, "startup")
     fig, axes = new_figure()
     for corner in CORNERS:
-        data = wave.read_wrdata(pick(found, "dcload", corner, 1e-3) / "wave.dat",
-                                ["vin", "vout", "pg", "mpon", "ng", "gc", "go"])
+        data = wave.read_wrdata(pick(found, "startup", corner, 1e-3) / "wave.dat",
+                                ["vin", "pg", "von", "ckb", "vout", "rel"])
         time = 1e6 * data["time"]
         axes.plot(time, data["vout"], color=COLOURS[corner], linewidth=0.6, label=f"VOUT {corner}")
         axes.plot(time, data["vin"], color=COLOURS[corner], linewidth=0.8, linestyle="--", label=f"VIN {corner}")
-    axes.set_title("Start-up from zero with 1 mA load (dcload bench)")
+    axes.set_title("Start-up from zero with 1 mA load (startup bench)")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
     axes.legend(fontsize=7, ncol=2, loc="lower right")
