@@ -149,6 +149,9 @@ a capacitor whose lower plate is lifted from VSS to VREF kicks VRS about 0.2 V a
 enough that the driver's on-level switches have drive in the first cycles at ss_cold, where the release comes
 only 0.07 us before the counted window. A 1 uA follower then ramps VRS at 0.38 V/us (ss_cold) to 0.53 V/us
 (ff_hot) until its pair balances at VREF, about 1.3 us after the release, and stays there, less its offset.
+That offset adds to the output's DC error: about -1.75 mV at ss_cold from the pair's unequal drain voltages
+and about 1.75 mV at one sigma from mismatch, so -3.6 mV and up to 11 mV at three sigma at VOUT (a hand estimate of the
+design review, R53).
 The kick is set between two failures (see the design failures): a smaller one missed the first cycles at
 ss_cold, a larger one let the pump outrun the ramp at ff_hot. The soft start does not keep the amplifier off its
 clamp: at ss_cold with 1 mA the pump cannot follow the ramp and IERR stays on its clamp for most of it, and at

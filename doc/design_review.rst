@@ -7,7 +7,9 @@ reading of the plan, R11 to R13 from a second reading, R14 to R18 from a reading
 generator, and R19 to R30 from a reading of the first transistor-level circuit with its runs. R31 to R40 come from
 a reading of the drawn driver, the model and the CI run of commit 80bfc4c, R41 to R45 from a reading of the
 revised plan for the start-up sequence, the headroom budget and the dead times, and R46 to R50 from a reading of
-the start-up circuits as first built, with cases worked by hand from the gm/ID tables. The fixes are in the circuits,
+the start-up circuits as first built, with cases worked by hand from the gm/ID tables. R51 to R53 come from a
+reading of the soft-start reference as built, with cases worked by hand and operating points of single devices.
+The fixes are in the circuits,
 and the last column names the row of the sign-off configuration, the test or the run that covers each case.
 Where that row is still pending, or the fix is not built yet, its value and reason are in ``signoff/pending``.
 
@@ -346,6 +348,36 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        0.17 V/us. Not built: the soft start in the circuit kicks about 0.2 V, because a smaller kick missed the
        first cycles at ss_cold with this amplifier, and IERR stays on its clamp for most of the ramp there.
      - ``soft_start`` (pending)
+   * - R51
+     - Power-up, ff_hot and ss_cold. While relb is still low the kick PMOS holds the kick plate at VREF, and it
+       falls to VSS once VIN passes about 0.6 to 0.8 V, which pulls 0.53 pC (about 0.12 V) off VRS that the weak
+       preset can hardly return before the release. With VREF ramped together with VIN the plate never rises,
+       so the full 0.23 V kick would land, and at ff_hot with no load the 18 um kick already dipped VOUT.
+     - the kick depends on the order of VREF and VIN, a dip under the window
+     - No change. In the start-up bench, with VREF up from the start, the early rise couples about 0.22 V onto
+       VRS and the fall takes it back, so VRS is within 0.2 mV of FB 0.1 us before the release (start-up runs at
+       ss_cold and ff_hot with VRS and FB written out). With VREF ramped from zero with VIN over 1 us, signoff
+       sim of the start-up bench at ss_cold and ff_hot, both loads, met every start-up row (dip 2.4851 V at ff_hot
+       with no load, 2.4536 V with 1 mA, no missed cycle). A VREF up long before VIN was not run; gating the kick
+       devices from a VREF-supplied inverter of REL would remove the case and is not built.
+     - the start-up rows, and that run with VREF ramped (not in CI)
+   * - R52
+     - ss_cold, before the release. The preset's PMOS never conducts (its source-gate voltage is FB, 0.6 V) and its
+       NMOS is 0.8 MOhm at the release, so VRS follows VOUT through the top plate's switch as a follower and
+       trails FB by about 0.05 V at the release.
+     - the kick at ss_cold is smaller than at ff_hot, which eats the start-up margin
+     - No change. In the start-up runs VRS was 24 to 27 mV under FB 10 ns before the release at ss_cold and 4 to
+       8 mV at ff_hot, and the kick was set with that lag in place. A release qualified by the supply would
+       remove it and is not built.
+     - ``missed_startup``, ``startup_dip`` at ss_cold and ff_hot
+   * - R53
+     - Regulation, ss_cold. The follower's unequal drain voltages give VRS -1.75 mV against VREF, and its pair
+       and mirror about 1.75 mV at one sigma, so VOUT moves by -3.6 mV and by up to 11 mV at three sigma. No
+       line of the DC error budget holds it.
+     - takes most of the window's reserve
+     - The offset is stated with the soft start in the Architecture document. The mismatch samples of the output
+       rows run the whole pump, soft start included.
+     - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given
