@@ -1,9 +1,10 @@
 * P-channel driver with its bias, clock and switch load
 .include include/cells.inc
 
-* Shunt every node with 0.1 fF
-* Mismatch sample 15 at ss_cold stopped on "timestep too small" at vin without it.
-.options cshunt=1e-16
+* Shunt every node with 1 fF
+* Mismatch samples at ss_cold stopped on "timestep too small" at vin without it: sample 15 with no
+* shunt, samples 6 and 20 with 0.1 fF once the bias cell had its soft-start branch.
+.options cshunt=1e-15
 
 * Supply, ramped from zero in 1 us, through 1 Ohm
 vsup vsup 0 pwl(0 0 1u {vdd})

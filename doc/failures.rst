@@ -392,6 +392,15 @@ Stalled time step in a driver mismatch sample
    no cycle (flip 5.68 ns, vsg_full 1.161 V, clamp 46.19 uA), and sample 14 reads within 0.01 ns, 0.1 mV and
    0.03 % of its figures in that CI run. The cause inside the netlist was not found.
 
+   In the CI run of commit c840474, with the soft start in the pump and its 1 uA branch in the bias cell, the
+   same stop came back at ss_cold: in driver mismatch samples 6 (at 0.86 us) and 20 (at 8.16 us), and in the
+   psrr bench with 0.1 mA (at 8.9 us), all at node vin. Rerun by hand from that run's decks, each ran through
+   with a 1 fF shunt on every node (cshunt = 1e-15) and with reltol 8e-4 beside the 0.1 fF shunt, the latter
+   about 12 % slower. With the 1 fF shunt sample 6 misses no cycle (flip 5.65 ns, vsg_full 1.183 V, clamp
+   48.61 uA, against 5.57 ns, 1.184 V and 48.60 uA with the tighter reltol), sample 20 misses none (5.55 ns,
+   1.160 V, 45.52 uA), and the psrr run gives 45.29 dB (45.84 dB). The driver and supply-rejection benches now
+   set cshunt = 1e-15; the other benches ran through in that CI run and were left as they were.
+
 Measurements
 ------------
 
