@@ -8,7 +8,8 @@ Every core device is sg13_hv. The flying capacitor (300 pF) and the output capac
 the core.
 
 ```
-                     VREF                         VIN            VIN
+              VREF, REL --> sstart (soft start)
+                      |VRS                        VIN            VIN
                       |                            |              |
   VOUT --> fbdiv --FB--> ea --EAO--> vi --IERR--> pdrv --PG--> MP
                                                    ^ CKB         |
