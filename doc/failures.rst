@@ -401,6 +401,12 @@ Stalled time step in a driver mismatch sample
    1.160 V, 45.52 uA), and the psrr run gives 45.29 dB (45.84 dB). The driver and supply-rejection benches now
    set cshunt = 1e-15; the other benches ran through in that CI run and were left as they were.
 
+   In the CI run of commit 8dd40f5, with that shunt, driver mismatch sample 1 stopped the same way at 1.41 us.
+   Every stop so far came 6 to 9 ns after a CLK rise, as MP turns on and draws its current through the bench's
+   1 Ohm supply resistor, on a node with no capacitance but the devices'. The driver bench now also has 100 pF
+   on its supply node. Rerun by hand, sample 1 then passed its stopping point, as it did with reltol 5e-4; no
+   sample was run to its end with the capacitor before the CI run that followed, which is the test of it.
+
 Measurements
 ------------
 
