@@ -3,19 +3,13 @@
 
 * Shunt every node with 1 fF
 * Mismatch samples at ss_cold stopped on "timestep too small" at vin: sample 15 with no shunt, samples
-* 6 and 20 with 0.1 fF once the bias cell had its soft-start branch, and sample 1 with 1 fF.
+* 6 and 20 with 0.1 fF once the bias cell had its soft-start branch, and sample 1 with 1 fF. The shunt
+* moves the stops between samples and does not remove them (Design failures document).
 .options cshunt=1e-15
 
 * Supply, ramped from zero in 1 us, through 1 Ohm
 vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vin 1
-
-* 100 pF on the supply node, for the simulator
-* Every stalled run stopped at node vin 6 to 9 ns after a CLK rise, as MP turns on (mismatch samples 15,
-* then 6 and 20, then 1 at ss_cold); with nothing but device capacitance on it, vin follows each current
-* step through the 1 Ohm at once. The capacitor draws no DC current and gives vin a time constant of 0.1 ns.
-* The whole-pump benches do not have it.
-cdec vin 0 100p
 
 * Switch supply through an ammeter, so that MP's current can be read
 vsw vin vinsw 0

@@ -147,10 +147,9 @@ noise analysis, so the switches' noise and its folding by the clock are not in i
 Typical curves
 --------------
 
-The curves below come from the CI run of 2026-12-24 (commit 75a62f2), on schematic transistors with the
-P-channel driver extracted from its layout, except where a caption names another run. They were drawn before
-the precharge switch and the amplifier's floor were added, and have not been redrawn since. They were drawn by
-``tools/plots.py`` from that run's waveforms and figures.
+The curves below come from the CI run of 2026-12-25 (commit c840474), on schematic transistors with the P-channel driver
+extracted from its layout, except where a caption names another run. They were drawn by ``tools/plots.py``
+from that run's waveforms and figures.
 
 .. figure:: plots/vout_load.png
 
@@ -165,7 +164,8 @@ the precharge switch and the amplifier's floor were added, and have not been red
 
    Rejection of a 20 mV supply tone against its frequency. The lines are the model at 1 mA, from the model
    bench's parameters in the CI run of commit 75a62f2. The points are the psrr bench on
-   transistors: 100 kHz at every corner and load of that CI run, and 300 kHz and 1 MHz at tt with 1 mA from
+   transistors: 100 kHz at every corner and load of that same CI run of commit 75a62f2 (this plot was not
+   redrawn from the run named above, whose psrr run at ss_cold with 0.1 mA stopped), and 300 kHz and 1 MHz at tt with 1 mA from
    signoff sim of the psrr bench on the netlists of commit 80bfc4c (26.2 and 21.5 dB, the 1 MHz run over two
    tone periods).
 
@@ -175,8 +175,8 @@ the precharge switch and the amplifier's floor were added, and have not been red
 
 .. figure:: plots/startup.png
 
-   Start-up from zero with 1 mA, the supply ramped in 1 us. The plot shows the first 8 us of the dcload bench,
-   which has the same ramp, sources and load as the start-up bench, before the precharge switch was added.
+   Start-up from zero with 1 mA, the supply ramped in 1 us, with the precharge switch and the soft start
+   (startup bench, its 200 counted cycles from the end of the ramp).
 
 .. figure:: plots/pgate_edges.png
 
@@ -190,8 +190,8 @@ the precharge switch and the amplifier's floor were added, and have not been red
 Open items
 ----------
 
-These rows of the CI run of 2026-12-24 (commit d7b98d1) are not met, and stand in the project's pending list
-with their reasons and recorded attempts.
+These rows of the CI run of 2026-12-25 (commit c840474) are not met, and stand in the project's pending list with their
+reasons and recorded attempts.
 
 .. list-table::
    :header-rows: 1
@@ -200,24 +200,17 @@ with their reasons and recorded attempts.
      - Worst figure
      - Limit
    * - Rejection of a 100 kHz supply tone
-     - 12.34 dB at ss_cold with 1 mA
+     - 13.04 dB at ss_cold with 1 mA, and no figure at ss_cold with 0.1 mA, where the run stopped on its time step
      - 20 dB
-   * - Output peak during start-up
-     - 3.009 V at ff_hot with no load
-     - 2.9 V
-   * - Largest voltage across a core device during start-up
-     - 3.347 V at ff_hot with no load
-     - 3.3 V
-   * - Lowest output after it first reaches its target during start-up
-     - 2.354 V at ff_hot with no load
-     - 2.425 V
    * - Dead times from MP off to MN on and from MN off to MP on
-     - 4.07 and 5.74 ns at ss_cold
+     - 4.05 and 5.73 ns at ss_cold
      - 1 to 3 ns
    * - Dead times with no load at ff_hot
      - no figure, because the pump skips every MP pulse in the window
      - 1 to 3 ns, and at least 0 from MC off to MP on
 
+The start-up rows (output peak, largest device voltage, lowest output after the first crossing of the target)
+are met at every corner and load since the soft start went in.
 The 40 MHz and 26 dB stretch rows are missed as well and gate nothing. The row that holds the extracted driver
 alone to no missed cycle passes at every corner but stays open, because the other blocks of its testbench are
 not drawn.

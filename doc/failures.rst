@@ -407,6 +407,17 @@ Stalled time step in a driver mismatch sample
    on its supply node. Rerun by hand, sample 1 then passed its stopping point, as it did with reltol 5e-4; no
    sample was run to its end with the capacitor before the CI run that followed, which is the test of it.
 
+   That CI run (commit 3c87827) stopped in sample 5 at 0.65 us, so neither the shunt nor the capacitor removes
+   the fault; each only moves it to other samples, about one run in ten of the driver bench at ss_cold. The
+   capacitor was taken out again, and the 1 fF shunt stays. Its
+   waveform shows a lead for the stops during the supply ramp (samples 1, 5 and 6): the bench holds VOUT at
+   2.5 V through 10 Ohm from the start, while the precharge logic holds MC and MO on until the release, so
+   about 22 mA flows from the held VOUT back into VIN through MO and MC until about 0.9 us (ss_cold samples 2
+   and 3 read -22.4 mA at 0.3 us and -22.1 mA at 0.6 us). The pump itself never sees this, because its VOUT
+   starts empty. A bench that lets VOUT follow VIN until the release and then lifts it to 2.5 V before the
+   counted window is the next step. The stops in regulation (samples 15 and 20 at 8 to 10 us, and the psrr run)
+   are not explained by it.
+
 Measurements
 ------------
 

@@ -301,7 +301,7 @@ def plot_rejection(spec, out, limit, tones, model):
 
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
-    parser.add_argument("run", help="spec folder of a sign-off run, holding dcload, loadstep and psrr")
+    parser.add_argument("run", help="spec folder of a sign-off run, holding dcload, startup, loadstep and psrr")
     parser.add_argument("--tones", default=str(ROOT / "doc/plots/psrr_tones.csv"),
                         help="extra supply-rejection points (corner, iload_a, freq_hz, rejection_db)")
     parser.add_argument("--model", default=None, help="folder of the model's rejection_CORNER.csv files")
