@@ -408,8 +408,10 @@ Stalled time step in a driver mismatch sample
    sample was run to its end with the capacitor before the CI run that followed, which is the test of it.
 
    That CI run (commit 3c87827) stopped in sample 5 at 0.65 us, so neither the shunt nor the capacitor removes
-   the fault; each only moves it to other samples, about one run in ten of the driver bench at ss_cold. The
-   capacitor was taken out again, and the 1 fF shunt stays. Its
+   the fault; each only moves it to other samples, about one run in ten of the driver bench at ss_cold. In
+   the same run the psrr bench, with its 1 fF shunt, ran through at ss_cold with 0.1 mA (45.29 dB) but stopped
+   at ss_cold with 1 mA instead. The capacitor was taken out again, and the shunts stay; they remove no stop
+   that the next run does not bring back elsewhere, so the cause has to be found in the netlist. Its
    waveform shows a lead for the stops during the supply ramp (samples 1, 5 and 6): the bench holds VOUT at
    2.5 V through 10 Ohm from the start, while the precharge logic holds MC and MO on until the release, so
    about 22 mA flows from the held VOUT back into VIN through MO and MC until about 0.9 us (ss_cold samples 2
