@@ -411,7 +411,10 @@ Stalled time step in a driver mismatch sample
    the fault; each only moves it to other samples, about one run in ten of the driver bench at ss_cold. In
    the same run the psrr bench, with its 1 fF shunt, ran through at ss_cold with 0.1 mA (45.29 dB) but stopped
    at ss_cold with 1 mA instead. The capacitor was taken out again, and the shunts stay; they remove no stop
-   that the next run does not bring back elsewhere, so the cause has to be found in the netlist. Its
+   that the next run does not bring back elsewhere, so the cause has to be found in the netlist. The stops in
+   regulation all fall 5.5 to 5.6 ns after a CLK rise (8.156, 8.156, 8.906 and 10.056 us, in driver samples 20
+   and 15 and the two psrr runs), at the same point of the CKB edge, where the anti-deadlock pulse and PG's
+   fall meet; that edge is where to look first. Its
    waveform shows a lead for the stops during the supply ramp (samples 1, 5 and 6): the bench holds VOUT at
    2.5 V through 10 Ohm from the start, while the precharge logic holds MC and MO on until the release, so
    about 22 mA flows from the held VOUT back into VIN through MO and MC until about 0.9 us (ss_cold samples 2
