@@ -9,8 +9,9 @@ XMIP relb REL VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMIN relb REL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Preset to FB until the release
-* FB sits near both thresholds (about 0.65 V) at the release, so each switch is a
-* transmission gate.
+* A transmission gate, because FB sits near both thresholds (about 0.6 V) at the release. At
+* ss_cold the PMOS does not conduct (its source-gate voltage is FB) and the NMOS is about
+* 0.8 MOhm, so VRS trails FB by about 25 mV at the release there (design review, R52).
 XMPN VRS relb FB VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMPP VRS REL FB VIN sg13_hv_pmos w=2u l=0.4u ng=1
 

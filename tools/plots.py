@@ -3,8 +3,9 @@
 
 This script generated the PNG files in doc/plots from the spec folder of a sign-off run: vout_load.png and
 efficiency.png from the figures that the dcload bench printed, startup.png from the startup waveforms at 1 mA,
-pgate_edges.png from the dcload waveforms, load_step.png from the loadstep waveforms, and rejection.png from the psrr figures, the extra tone
-points of doc/plots/psrr_tones.csv and, where a model folder is given, the model's rejection_CORNER.csv curves.
+pgate_edges.png from the dcload waveforms, load_step.png from the loadstep waveforms, and rejection.png from
+the psrr figures, the extra tone points of doc/plots/psrr_tones.csv and, where a model folder is given, the
+model's rejection_CORNER.csv curves.
 """
 
 import argparse
