@@ -426,6 +426,13 @@ Stalled time step in a driver mismatch sample
 Measurements
 ------------
 
+Precharge reverse current read as a missing unit prefix
+   ``make startup CORNER=tt AT=iload=1e-3`` ended in an error with every figure in range, because at tt the
+   precharge switch's reverse current is 4.3e-05 uA (43 pA) and sign-off took so small a figure for one
+   printed without its unit prefix, so precharge_reverse read as not measured. With all three corners the
+   ff_hot figure (0.077 uA) hid it. The figure is printed in uA, and the start-up bench now lists it as
+   printed (as_printed), so the main command exits 0 (signoff sim at tt with 1 mA on commit fd2f3dc).
+
 No figure at a pulse-skipping point
    dcload at ff_hot with no load gave no figure at all, although the deck printed vout_min = 2.272 V, because
    the dead-time measurement stopped on periods without an MP edge. Periods without an edge are now skipped and
