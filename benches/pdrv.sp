@@ -1,12 +1,6 @@
 * P-channel driver with its bias, clock and switch load
 .include include/cells.inc
 
-* Shunt every node with 1 fF
-* Mismatch samples at ss_cold stopped on "timestep too small" at vin: sample 15 with no shunt, samples
-* 6 and 20 with 0.1 fF once the bias cell had its soft-start branch, and sample 1 with 1 fF. The shunt
-* moves the stops between samples and does not remove them (Design failures document).
-.options cshunt=1e-15
-
 * Supply, ramped from zero in 1 us, through 1 Ohm
 vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vin 1
@@ -23,8 +17,13 @@ rbs ibias 0 10meg
 vck ck 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 rck ck clk 500
 
-* Output held at 2.5 V through 10 Ohm, with the corner's load
-vvo vo 0 2.5
+* Output through 10 Ohm, with the corner's load
+* It follows the supply until the end of the ramp, as the pump's precharge switch makes it do, and is then
+* lifted to 2.5 V over seven cycles, two cycles before the counted window. Held at 2.5 V from the start, it
+* drove about 22 mA back into VIN through MC and MO while the precharge logic held them on, and the stops of
+* the bench during the ramp came from VOUT-domain latches flipping against that full VOUT (Design failures
+* document).
+vvo vo 0 pwl(0 0 1u {vdd} {1u + 1/fclk} {vdd} {1u + 8/fclk} 2.5)
 rvo vo vout 10
 ild vout 0 {iload}
 

@@ -1,12 +1,6 @@
 * Aurlock supply rejection
 .include include/pump.inc
 
-* Shunt every node with 1 fF
-* At ss_cold with 0.1 mA the run stopped on "timestep too small" at vin at 8.9 us without it, once the
-* soft start was in the pump; with it the run at ss_cold with 1 mA stopped instead. The shunt moves the
-* stops and does not remove them (Design failures document).
-.options cshunt=1e-15
-
 * Supply ramped from zero in 1 us, with a 20 mV tone from the end of the ramp
 * The tone starts with the ramp's end, so that its onset settles together with the pump and a single tone
 * period after the settling is measured.

@@ -18,10 +18,20 @@ XMIB2 ckbn CKB ckbf VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XMIB3 ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMIB4 ckbn force VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* Shifter for GC, NMOS four times the cross-coupled PMOS to flip at ss_cold
+* Shifter for GC, NMOS four times the width of the cross-coupled PMOS to flip at ss_cold
+* The PMOS on the input side of the latch (XMSA3, XMSB3) is 4 um long; its partner stays 0.4 um. The latch's
+* loop gain, the product of the two PMOS gm, is then about ten times lower (gm goes with W/L at the same
+* gate voltage), so that Newton no longer jumps far while
+* the latch flips within one of the simulator's 0.3 to 1 ns steps. With both at 0.4 um such a jump reached
+* the PSP model's NaN range and ngspice stopped on "timestep too small" at vin in about one slow-corner
+* run in ten (Design failures document). The long PMOS only pulls the NMOS side back up, after the strong
+* one has switched: in a run of the shifter alone at ss_cold, tt and ff_hot the turn-on edges of GC and GO
+* (MC and MO on) are 0.08 to 0.13 ns later and the turn-off edges 0.12 ns later than with both at 0.4 um.
+* With both PMOS 2 um long instead, the turn-on edges were 1.3 to 1.7 ns later, and supply rejection at
+* ss_cold with 1 mA fell from 13.0 dB to -2.9 dB.
 XMSA1 xa CKA VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMSA2 ya ckan VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMSA3 xa ya VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
+XMSA3 xa ya VOUT VOUT sg13_hv_pmos w=1u l=4u ng=1
 XMSA4 ya xa VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
 XMSA5 xa force VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -36,10 +46,10 @@ XMGA3N GC ga2 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * well can follow CFT at -40 C.
 XMGA4 GC force VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1
 
-* Shifter for GO
+* Shifter for GO, the same latch as for GC
 XMSB1 xb CKB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMSB2 yb ckbn VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMSB3 xb yb VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
+XMSB3 xb yb VOUT VOUT sg13_hv_pmos w=1u l=4u ng=1
 XMSB4 yb xb VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
 XMSB5 xb force VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 

@@ -423,6 +423,63 @@ Stalled time step in a driver mismatch sample
    counted window is the next step. The stops in regulation (samples 15 and 20 at 8 to 10 us, and the psrr run)
    are not explained by it.
 
+   The cause was then found in the output level shifters (cell lsout). Driver sample 1 at ss_cold, rerun
+   from the deck of signoff sim on commit 13e13cd, stopped at 1.406 us in 28 s, and the psrr bench at ss_cold
+   with 1 mA stopped at 8.156 us as in the CI run of 3c87827. With ngspice's debug output on (set ngdebug)
+   every retry of the failing step printed "node vin is nan": the solution itself was NaN, and vin is only
+   the first node that the convergence test reads. In both runs the last accepted points show the same
+   event, the GO shifter's latch (xb, yb) half-way through its flip on a CKB edge. The PSP model has no
+   voltage limiting, and a kit PMOS whose terminals were driven alone with 1 MV sines returned NaN (with
+   1 kV and 10 kV it stopped without NaN). In the transient loop of ngspice's public source a step that fails to converge is retried, with a smaller step, from the last
+   Newton iterate rather than from the last accepted point, so one wild iterate poisons every retry. The
+   latch flip is where a wild iterate comes from: with 0.4 um PMOS its regeneration time (about 15 fF over
+   a gm of roughly 0.1 mS, some 0.15 ns, estimated by hand) is shorter than the 0.3 to 1 ns steps taken
+   there, so the implicit step has more than one root and Newton can jump far between them. A shunt or a
+   tighter tolerance only makes such a step rarer.
+
+   The rate was measured on the first 0.95 us of the driver bench at ss_cold (the supply ramp and the
+   release, 12 s of CPU a run), in two sets of 96 runs: sample 1 with rshunt stepped by 0.0137 % a run, and
+   the mismatch seeds 2 to 97, each with the 1 fF node shunt of the bench at the time. The original
+   netlist stopped in 6 of 192 runs: five with a shifter latch mid-flip (GO's in three, GC's in two), and
+   one at the release in the driver's own VOUT-domain latch (swg, swgb). Measured on the same 192 runs,
+   CPU time a run as the mean of each set's runs, eight at a time on the 8 cores:
+
+   =============================================  ===========================  ==========
+   change                                         stops                        CPU a run
+   =============================================  ===========================  ==========
+   none (all latch PMOS 0.4 um long)              6 (5 shifter, 1 driver)      12.2 s
+   20 fF on the GO latch nodes only               2 (1 GO, 1 GC)               not timed
+   reltol 5e-4                                    2 (GO)                       15.4 s
+   trtol 3                                        1 (GO)                       15.8 s
+   both PMOS of each latch 1 um long              1 (GO)                       11.7 s
+   both PMOS of each latch 2 um long              0                            12.7 s
+   input-side PMOS 2 um long, partner 0.4 um      2 (1 GO, 1 GC)               12.0 s
+   the same with reltol 5e-4                      0                            15.8 s
+   input-side PMOS 4 um long, partner 0.4 um      0                            12.2 s
+   =============================================  ===========================  ==========
+
+   With both PMOS 2 um long the pull-up of the output side is slow: in a run of the shifter alone the
+   turn-on edges of GC and GO came 1.3 to 1.7 ns later, and psrr at ss_cold with 1 mA, where the doubler
+   is in dropout, read -2.87 dB against 13.04 dB (signoff sim, schematic). The latches now have the 4 um
+   input-side PMOS and the 0.4 um partner, which moves the turn-on edges by 0.08 to 0.13 ns and the
+   turn-off edges by 0.12 ns in the same block run, and the 1 fF node shunt is out of the driver and psrr
+   benches again. The stop rate of the changed latch is measured only on these 192 ramp runs; the runs
+   in regulation are the driver's 20 mismatch samples and psrr at ss_cold, in signoff sim and in CI. The
+   driver's latch keeps its 0.4 um PMOS, because the driver is drawn and extracted. A third set of 96
+   ramp runs (seeds 98 to 193, changed latches, no node shunt) stopped once, again in the driver's latch
+   at the release, as pug rose against the full VOUT that the bench held from the start.
+
+   The driver bench now lets VOUT follow the supply until the end of its ramp, as the precharge switch
+   does in the pump, and lifts it to 2.5 V over the seven cycles that end two cycles before the counted
+   window. That removes the 22 mA back into VIN and the latch flips against a full VOUT during the ramp.
+   Rerun on the first 1.6 us with the changed latches and the mismatch seeds 2 to 97, no run stopped. At
+   ss_cold the nominal run reads the same figures as with the held VOUT to 0.001 ns, 0.1 mV and 0.001 uA of
+   the clamp (flip 5.529 ns, vsg_full 1.171 V, clamp 46.70 uA), and the floor current at the start of the
+   window 0.24 uA against 0.39 uA (signoff sim, extracted driver). With the held VOUT and the changed
+   latches, the 20 mismatch samples and the nominal run at ss_cold all ran through and missed no cycle
+   (flip 5.38 to 5.87 ns, vsg_full 1.139 V or more), and psrr at ss_cold ran through at both loads (12.81 dB
+   with 1 mA, 45.55 dB with 0.1 mA).
+
 Measurements
 ------------
 
