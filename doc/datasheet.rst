@@ -147,7 +147,7 @@ noise analysis, so the switches' noise and its folding by the clock are not in i
 Typical curves
 --------------
 
-The curves below come from the CI run of 2026-12-25 (commit c840474), on schematic transistors with the P-channel driver
+The curves below come from the CI run of 2026-12-25 (commit 8126ae9), on schematic transistors with the P-channel driver
 extracted from its layout, except where a caption names another run. They were drawn by ``tools/plots.py``
 from that run's waveforms and figures.
 
@@ -165,7 +165,8 @@ from that run's waveforms and figures.
    Rejection of a 20 mV supply tone against its frequency. The lines are the model at 1 mA, from the model
    bench's parameters in the CI run of commit 75a62f2. The points are the psrr bench on
    transistors: 100 kHz at every corner and load of that same CI run of commit 75a62f2 (this plot was not
-   redrawn from the run named above, whose psrr run at ss_cold with 0.1 mA stopped), and 300 kHz and 1 MHz at tt with 1 mA from
+   redrawn from the run named above, because the model sweep that draws its lines was not rerun with it;
+   that run's 100 kHz figures are in the table of locked rows), and 300 kHz and 1 MHz at tt with 1 mA from
    signoff sim of the psrr bench on the netlists of commit 80bfc4c (26.2 and 21.5 dB, the 1 MHz run over two
    tone periods).
 
@@ -190,7 +191,7 @@ from that run's waveforms and figures.
 Open items
 ----------
 
-These rows of the CI run of 2026-12-25 (commit c840474) are not met, and stand in the project's pending list with their
+These rows of the CI run of 2026-12-25 (commit 8126ae9) are not met, and stand in the project's pending list with their
 reasons and recorded attempts.
 
 .. list-table::
@@ -200,10 +201,10 @@ reasons and recorded attempts.
      - Worst figure
      - Limit
    * - Rejection of a 100 kHz supply tone
-     - 13.04 dB at ss_cold with 1 mA, and no figure at ss_cold with 0.1 mA, where the run stopped on its time step
+     - 12.81 dB at ss_cold with 1 mA
      - 20 dB
    * - Dead times from MP off to MN on and from MN off to MP on
-     - 4.05 and 5.73 ns at ss_cold
+     - 4.05 and 5.85 ns at ss_cold
      - 1 to 3 ns
    * - Dead times with no load at ff_hot
      - no figure, because the pump skips every MP pulse in the window

@@ -480,6 +480,12 @@ Stalled time step in a driver mismatch sample
    (flip 5.38 to 5.87 ns, vsg_full 1.139 V or more), and psrr at ss_cold ran through at both loads (12.81 dB
    with 1 mA, 45.55 dB with 0.1 mA).
 
+   In the CI run of commit 8126ae9, with both changes, every run of signoff/aurlock.toml and
+   signoff/pdrv.toml ran through: the 20 driver samples at ss_cold miss no cycle, and psrr gave a figure at
+   every corner and load. That is one CI run: with the ramp runs above it bounds the stop rate but does not
+   show it to be zero, and the driver's own latch is the one place where a stop was still seen (at the
+   release, with the old bench).
+
 Measurements
 ------------
 

@@ -28,51 +28,50 @@ the way.
 
 ## Results
 
-Worst point of each row in the CI run of 2026-12-25 (commit c840474). The figures were simulated on: schematic with the extracted driver; extracted driver alone; model.
+Worst point of each row in the CI run of 2026-12-25 (commit 8126ae9). The figures were simulated on: schematic with the extracted driver; extracted driver alone; model.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Output after start-up from zero, 1 mA load, typical corner (main function) | at least 2.425, at most 2.575 | 2.4987 | V | tt iload=0.001 | met on the schematic |
 | Output after start-up from zero, no load and 1 mA (main function, every corner) | at least 2.425, at most 2.575 | 2.4929 | V | ff_hot iload=0.001 | met on the schematic |
-| Lowest instantaneous output, ripple included, 0 to 1 mA | at least 2.425 | 2.4723 | V | ff_hot iload=0.001 | met on the schematic |
-| Highest instantaneous output, ripple included, 0 to 1 mA | at most 2.575 | 2.5188 | V | ss_cold iload=0.001 | met on the schematic |
+| Lowest instantaneous output, ripple included, 0 to 1 mA | at least 2.425 | 2.4722 | V | ff_hot iload=0.001 | met on the schematic |
+| Highest instantaneous output, ripple included, 0 to 1 mA | at most 2.575 | 2.5193 | V | ss_cold iload=0.001 | met on the schematic |
 | Lowest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at least 2.425 | 2.4703 | V | tt iload=0.001 sample 10 | met on the schematic |
-| Highest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at most 2.575 | 2.5268 | V | tt iload=0.001 sample 2 | met on the schematic |
+| Highest output at 1 mA over 10 mismatch samples, untrimmed (typical corner) | at most 2.575 | 2.5269 | V | tt iload=0.001 sample 2 | met on the schematic |
 | Missed P-switch cycles in 200 at 20 MHz after start-up from zero | at most 0 | 0 | cycles | tt iload=0 | met on the schematic |
-| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, 20 mismatch samples, slow corner | at most 0 | 0 | cycles | ss_cold sample 1 | met where measured (not measured as a row); no figure at ss_cold_sample_20, ss_cold_sample_6 |
-| Missed P-switch cycles in 200 at 40 MHz after start-up from zero (stretch) | at most 0 | 200 | cycles | tt fclk=40000000.0 iload=0.001 | missed on the schematic (stretch) |
-| P-switch gate rise time, 10 to 90 % of its swing | at most 4 | 0.73183 | ns | ss_cold iload=0.001 | met on the schematic |
-| P-switch gate fall time, 10 to 90 % of its swing | at most 4 | 0.95304 | ns | ff_hot iload=0 | met on the schematic |
-| Rejection of a 20 mV, 100 kHz tone on the supply pin at the output (schematic transistors suffice) | at least 20 | 13.036 | dB | ss_cold iload=0.001 | missed where measured (not measured as a row); no figure at ss_cold_iload_0.0001 |
-| Rejection of a 20 mV, 100 kHz supply tone of 26 dB (stretch) | at least 26 | 13.036 | dB | ss_cold iload=0.001 | missed where measured (not measured (stretch) as a row); no figure at ss_cold_iload_0.0001 |
-| Cycle-averaged output deviation for a 0.1 to 1 mA load step and back, 10 ns edges, worst edge | at most 5 | 4.9798 | % | ff_hot | met on the schematic |
-| Settling to 1 % after a 0.1 to 1 mA load step and back, worst edge | at most 3 | 1.5 | us | ff_hot | met on the schematic |
-| Efficiency at 1 mA, counting all power from the supply, bias and clock sources | at least 50 | 56.99 | % | ff_hot iload=0.001 | met on the schematic |
-| No-load supply current, including bias, clock and gate drive, from a transient | at most 600 | 552.53 | uA | tt iload=0 | met on the schematic |
-| Phase margin of the regulation loop, from a transient loop-gain injection | at least 45 | 45.378 | deg | ff_hot iload=0.0001 | met on the schematic |
-| Model's output ripple at 1 mA against the transistors' (error) | at most 20 | 1.5077 | % | ss_cold | met on the schematic |
-| Largest node span in the core during start-up, an upper bound on the voltage across any core device | at most 3.3 | 3.0546 | V | ff_hot iload=0.001 | met on the schematic |
-| Largest forward bias of a switch well or MN's drain junction during start-up | at most 0.4 | 0.36072 | V | tt iload=0.001 | met on the schematic |
-| Output peak during start-up from zero | at most 2.9 | 2.5661 | V | ss_cold iload=0.001 | met on the schematic |
-| Lowest output during start-up after it first reaches its target (2.5 V, or 5 mV under its settled level where that is lower) | at least 2.425 | 2.4545 | V | ff_hot iload=0.001 | met on the schematic |
-| Current from VOUT back to VIN through the precharge switch in regulation, the last 20 cycles of the start-up bench | at most 1 | 0.076762 | uA | ff_hot iload=0.001 | met on the schematic |
-| MP's source-gate voltage in phase B at full error current, slow corner | at least 1.15 | 1.1712 | V | ss_cold | met on the schematic |
-| MP's phase-B current at zero error current, fast corner | at most 50 | 32.745 | uA | ff_hot | met on the schematic |
+| Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, 20 mismatch samples, slow corner | at most 0 | 0 | cycles | ss_cold sample 1 | met on the schematic |
+| Missed P-switch cycles in 200 at 40 MHz after start-up from zero (stretch) | at most 0 | 200 | cycles | ss_cold fclk=40000000.0 iload=0 | missed on the schematic (stretch) |
+| P-switch gate rise time, 10 to 90 % of its swing | at most 4 | 0.7337 | ns | ss_cold iload=0.001 | met on the schematic |
+| P-switch gate fall time, 10 to 90 % of its swing | at most 4 | 0.92804 | ns | ff_hot iload=0 | met on the schematic |
+| Rejection of a 20 mV, 100 kHz tone on the supply pin at the output (schematic transistors suffice) | at least 20 | 12.813 | dB | ss_cold iload=0.001 | missed on the schematic |
+| Rejection of a 20 mV, 100 kHz supply tone of 26 dB (stretch) | at least 26 | 12.813 | dB | ss_cold iload=0.001 | missed on the schematic (stretch) |
+| Cycle-averaged output deviation for a 0.1 to 1 mA load step and back, 10 ns edges, worst edge | at most 5 | 4.9295 | % | ff_hot | met on the schematic |
+| Settling to 1 % after a 0.1 to 1 mA load step and back, worst edge | at most 3 | 1.45 | us | ff_hot | met on the schematic |
+| Efficiency at 1 mA, counting all power from the supply, bias and clock sources | at least 50 | 56.631 | % | ff_hot iload=0.001 | met on the schematic |
+| No-load supply current, including bias, clock and gate drive, from a transient | at most 600 | 569.93 | uA | tt iload=0 | met on the schematic |
+| Phase margin of the regulation loop, from a transient loop-gain injection | at least 45 | 45.413 | deg | ff_hot iload=0.0001 | met on the schematic |
+| Model's output ripple at 1 mA against the transistors' (error) | at most 20 | 1.604 | % | ss_cold | met on the schematic |
+| Largest node span in the core during start-up, an upper bound on the voltage across any core device | at most 3.3 | 3.0531 | V | ff_hot iload=0.001 | met on the schematic |
+| Largest forward bias of a switch well or MN's drain junction during start-up | at most 0.4 | 0.36714 | V | tt iload=0.001 | met on the schematic |
+| Output peak during start-up from zero | at most 2.9 | 2.5657 | V | ss_cold iload=0.001 | met on the schematic |
+| Lowest output during start-up after it first reaches its target (2.5 V, or 5 mV under its settled level where that is lower) | at least 2.425 | 2.4549 | V | ff_hot iload=0.001 | met on the schematic |
+| Current from VOUT back to VIN through the precharge switch in regulation, the last 20 cycles of the start-up bench | at most 1 | 0.076763 | uA | ff_hot iload=0.001 | met on the schematic |
+| MP's source-gate voltage in phase B at full error current, slow corner | at least 1.15 | 1.1711 | V | ss_cold | met on the schematic |
+| MP's phase-B current at zero error current, fast corner | at most 50 | 15.402 | uA | ff_hot | met on the schematic |
 | Missed P-switch cycles in 200 at 20 MHz, driver with its bias, clock and switch load, nominal devices | at most 0 | 0 | cycles | tt | met on the schematic |
 | Cycles in 200 in which PG does not reach VON within 10 ns of CKB rising and hold it until CKB falls | at most 0 | 0 | cycles | tt | met on the schematic |
-| Dead time from MP off to MN on | at least 1, at most 3 | 4.0503 | ns | ss_cold iload=0.001 | missed where measured (not measured as a row); no figure at ff_hot_iload_0 |
-| Dead time from MN off to MP on | at least 1, at most 3 | 5.7318 | ns | ss_cold iload=0 | missed where measured (not measured as a row); no figure at ff_hot_iload_0 |
-| Dead time from MO off to MN on | at least 0 | 3.3777 | ns | ff_hot iload=0 | met on the schematic |
-| Dead time from MC off to MP on | at least 0 | 4.2188 | ns | ff_hot iload=0.001 | met where measured (not measured as a row); no figure at ff_hot_iload_0 |
-| Drift of the output over the dcload window, the last ten of its 40 cycle averages less the first ten (signed) | at least -1, at most 1 | -0.53276 | mV | ss_cold iload=0.001 | met on the schematic |
-| Drift of the output over the supply-rejection window with the fitted tone removed, the last ten cycle averages less the first ten (signed) | at least -1, at most 1 | 0.63432 | mV | ss_cold iload=0.001 | met where measured (not measured as a row); no figure at ss_cold_iload_0.0001 |
-| Drift of the output before the load step, the ten cycle averages that end at the first edge less the ten that begin 2 us before it (signed) | at least -1, at most 1 | -0.21783 | mV | ff_hot | met on the schematic |
-| Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | -0.043962 | mV | ss_cold iload=0.001 | met on the schematic |
-| Model's largest output error against 2.50 V from 0 to 1 mA at the corner's supply, half the ripple included | at most 75 | 26.373 | mV | ff_hot | met on the schematic |
+| Dead time from MP off to MN on | at least 1, at most 3 | 4.0501 | ns | ss_cold iload=0.001 | missed where measured (not measured as a row); no figure at ff_hot_iload_0 |
+| Dead time from MN off to MP on | at least 1, at most 3 | 5.8542 | ns | ss_cold iload=0 | missed where measured (not measured as a row); no figure at ff_hot_iload_0 |
+| Dead time from MO off to MN on | at least 0 | 3.2573 | ns | ff_hot iload=0 | met on the schematic |
+| Dead time from MC off to MP on | at least 0 | 4.2377 | ns | ff_hot iload=0.001 | met where measured (not measured as a row); no figure at ff_hot_iload_0 |
+| Drift of the output over the dcload window, the last ten of its 40 cycle averages less the first ten (signed) | at least -1, at most 1 | -0.63523 | mV | ss_cold iload=0.001 | met on the schematic |
+| Drift of the output over the supply-rejection window with the fitted tone removed, the last ten cycle averages less the first ten (signed) | at least -1, at most 1 | 0.56857 | mV | ss_cold iload=0.001 | met on the schematic |
+| Drift of the output before the load step, the ten cycle averages that end at the first edge less the ten that begin 2 us before it (signed) | at least -1, at most 1 | -0.18847 | mV | ff_hot | met on the schematic |
+| Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | -0.021395 | mV | ss_cold iload=0.001 | met on the schematic |
+| Model's largest output error against 2.50 V from 0 to 1 mA at the corner's supply, half the ripple included | at most 75 | 26.481 | mV | ff_hot | met on the schematic |
 
-That run ended in SIGNOFF FAIL: driver mismatch samples 6 and 20 and the psrr run at ss_cold with 0.1 mA stopped
-on "timestep too small", so missed_mismatch, supply_rejection and psrr_settled have no figure there (shown as
-"no figure at" below); every other row is met or stands in `signoff/pending`. The table was written by
+That run ended in SIGNOFF OPEN for both configurations: every row is met or stands in `signoff/pending`, and
+every run gave its figures. The table was written by
 `tools/results.py` from that run's spec folder (its table, figures and run folders). The two rows of the model give the
 model's own figures, its ripple against that of the whole pump on the same netlists, although sign-off words them
 as on the schematic. Rows that are not met are listed with their reasons in `signoff/pending`. Stretch rows are
@@ -81,34 +80,34 @@ printed and gate nothing. The loop gain of every corner and load of that run is 
 ## CPU time
 
 Each sign-off run is one ngspice process on one core, with a 1 ns largest time step. The figures below are
-the wall time of each run of signoff/aurlock.toml in the CI run of 2026-12-25 (commit c840474), taken from its
+the wall time of each run of signoff/aurlock.toml in the CI run of 2026-12-25 (commit 8126ae9), taken from its
 run folder's file times (from the deck's writing to the log's last write), while signoff/aurlock.toml ran eight runs
 at once and signoff/pdrv.toml two more beside it on the 8 cores, so they are longer than the CPU time of one
-run alone. The runs that stopped on their time step (two pdrv samples and one psrr run) count up to their stop.
+run alone.
 
 | Bench | Simulated time | Runs | Wall time of all runs | One run at tt |
 |---|---|---|---|---|
-| startup | 11 us (1 us ramp, 200 cycles) | 12 | 6002 s | 611 s |
-| dcload | 6.5 us | 19 | 5149 s | 342 s |
-| psrr | 16 us (one tone period) | 6 | 3604 s | 683 s |
-| loadstep | 16.5 us | 3 | 2038 s | 694 s |
-| loop | 11 us | 6 | 2448 s | 401 s |
-| pdrv | 12 us (220 cycles) | 23 | 9996 s | 644 s |
+| startup | 11 us (1 us ramp, 200 cycles) | 12 | 5172 s | 540 s |
+| dcload | 6.5 us | 19 | 4924 s | 294 s |
+| psrr | 16 us (one tone period) | 6 | 3284 s | 553 s |
+| loadstep | 16.5 us | 3 | 1831 s | 570 s |
+| loop | 11 us | 6 | 2113 s | 340 s |
+| pdrv | 12 us (220 cycles) | 23 | 9265 s | 387 s |
 
 The steady-state benches start the pump from zero and wait for it to settle before they measure: dcload after
 4.5 us (90 cycles), psrr after 6 us (120 cycles), loop after 7 us, and the load step comes at 7.5 us. With the
 soft start the output has settled about 3 us into the start-up at every corner, and dcload's window moved from
-6 us to 4.5 us. Its drift there is -0.53 mV at ss_cold with 1 mA, the largest of the points run, against
--0.011 mV with 0.5 mA and under 0.01 mV at tt and ff_hot (signoff sim of the dcload bench, schematic with the
-extracted driver). The supply-rejection window stays at 6 us, where its drift is 0.63 mV at ss_cold with 1 mA,
+6 us to 4.5 us. Its drift there is -0.64 mV at ss_cold with 1 mA, the largest of the points run, against
+-0.004 mV with 0.5 mA and under 0.04 mV at tt and ff_hot (the CI run named under Results, schematic with the
+extracted driver). The supply-rejection window stays at 6 us, where its drift is 0.57 mV at ss_cold with 1 mA,
 and the loop and load-step windows were not shortened. Each of them prints the drift
 of its own window, which a project row holds to 1 mV. The supply tone is fitted over one period.
 
-The CI run named under Results (`.ci/run` on a clean clone with an empty home) took about 80 minutes of wall
+The CI run named under Results (`.ci/run` on a clean clone with an empty home) took about 68 minutes of wall
 time on 8 cores, against the 30-minute aim and within the 120-minute limit: signoff/aurlock.toml's spec rows
-took 4117 s and its two planted faults 670 s, and signoff/pdrv.toml ended in SIGNOFF OPEN beside it. That run
-ended in SIGNOFF FAIL, because two driver mismatch samples and one psrr run stopped on "timestep too small"
-(Design failures, Stalled time step in a driver mismatch sample). Most of the time goes to the mismatch runs
+took 3575 s and its two planted faults 426 s, and signoff/pdrv.toml ended in SIGNOFF OPEN beside it. Both
+configurations ended in SIGNOFF OPEN and `make test` exited 0. The earlier runs that stopped on "timestep too
+small" are described in Design failures (Stalled time step in a driver mismatch sample). Most of the time goes to the mismatch runs
 (20 pdrv samples and 10 dcload samples), to the start-up runs at 20 and 40 MHz, and to the model bench.
 
 ## Set-up
@@ -124,8 +123,8 @@ Run the whole pump at the typical corner (start-up from zero at 1 mA):
     make startup CORNER=tt AT=iload=1e-3
 
 A good run takes about ten minutes on one core. It prints one line of figures for the point, for example
-`startup tt fclk=20000000.0 iload=0.001: ... vout_avg=2.4987, vout_peak=2.5242, ... missed=0, ...
-vout_dip=2.4616` (signoff sim of the start-up bench at tt with 1 mA on the circuit of the soft-start change), then
+`startup tt fclk=20000000.0 iload=0.001: ... vout_avg=2.4987, vout_peak=2.5249, ... missed=0, ...
+vout_dip=2.4646` (this command on a clean clone of commit 8126ae9), then
 `Not a sign-off.` with the folder of the run, then one `row NAME, met on the schematic: ...` line for each row
 that the start-up bench feeds, and make exits 0. A row that misses is printed as missed and make ends in an
 error. The bench targets run at 20 MHz unless `FCLK` is given (`FCLK=40e6` for the stretch point). Every row of
