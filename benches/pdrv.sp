@@ -18,11 +18,9 @@ vck ck 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 rck ck clk 500
 
 * Output through 10 Ohm, with the corner's load
-* It follows the supply until the end of the ramp, as the pump's precharge switch makes it do, and is then
-* lifted to 2.5 V over seven cycles, two cycles before the counted window. Held at 2.5 V from the start, it
-* drove about 22 mA back into VIN through MC and MO while the precharge logic held them on, and the stops of
-* the bench during the ramp came from VOUT-domain latches flipping against that full VOUT (Design failures
-* document).
+* It follows the supply until the end of the ramp, as the pump's precharge switch makes it do, so that
+* nothing flows back into VIN through MC and MO while precharge holds them on, and is then lifted to 2.5 V
+* over seven cycles that end two cycles before the counted window.
 vvo vo 0 pwl(0 0 1u {vdd} {1u + 1/fclk} {vdd} {1u + 8/fclk} 2.5)
 rvo vo vout 10
 ild vout 0 {iload}

@@ -19,16 +19,10 @@ XMIB3 ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMIB4 ckbn force VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * Shifter for GC, NMOS four times the width of the cross-coupled PMOS to flip at ss_cold
-* The PMOS on the input side of the latch (XMSA3, XMSB3) is 4 um long; its partner stays 0.4 um. The latch's
-* loop gain, the product of the two PMOS gm, is then about ten times lower (gm goes with W/L at the same
-* gate voltage), so that Newton no longer jumps far while
-* the latch flips within one of the simulator's 0.3 to 1 ns steps. With both at 0.4 um such a jump reached
-* the PSP model's NaN range and ngspice stopped on "timestep too small" at vin in about one slow-corner
-* run in ten (Design failures document). The long PMOS only pulls the NMOS side back up, after the strong
-* one has switched: in a run of the shifter alone at ss_cold, tt and ff_hot the turn-on edges of GC and GO
-* (MC and MO on) are 0.08 to 0.13 ns later and the turn-off edges 0.12 ns later than with both at 0.4 um.
-* With both PMOS 2 um long instead, the turn-on edges were 1.3 to 1.7 ns later, and supply rejection at
-* ss_cold with 1 mA fell from 13.0 dB to -2.9 dB.
+* The input-side PMOS (XMSA3, XMSB3) is 4 um long and its partner 0.4 um: the latch's loop gain falls about
+* tenfold, so that a flip inside one 0.3 to 1 ns simulator step sends Newton into the PSP model's NaN range
+* far less often ("timestep too small" at vin: no stop in 192 ramp runs against 5 with both at 0.4 um,
+* Design failures document), while the 0.4 um partner keeps the turn-on edges of GC and GO within 0.13 ns.
 XMSA1 xa CKA VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMSA2 ya ckan VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMSA3 xa ya VOUT VOUT sg13_hv_pmos w=1u l=4u ng=1

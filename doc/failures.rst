@@ -430,8 +430,9 @@ Stalled time step in a driver mismatch sample
    the first node that the convergence test reads. In both runs the last accepted points show the same
    event, the GO shifter's latch (xb, yb) half-way through its flip on a CKB edge. The PSP model has no
    voltage limiting, and a kit PMOS whose terminals were driven alone with 1 MV sines returned NaN (with
-   1 kV and 10 kV it stopped without NaN). In the transient loop of ngspice's public source a step that fails to converge is retried, with a smaller step, from the last
-   Newton iterate rather than from the last accepted point, so one wild iterate poisons every retry. The
+   1 kV and 10 kV it stopped without NaN). In the transient loop of ngspice's public source a step that
+   fails to converge is retried, with a smaller step, from the last Newton iterate rather than from the
+   last accepted point, so one wild iterate poisons every retry. The
    latch flip is where a wild iterate comes from: with 0.4 um PMOS its regeneration time (about 15 fF over
    a gm of roughly 0.1 mS, some 0.15 ns, estimated by hand) is shorter than the 0.3 to 1 ns steps taken
    there, so the implicit step has more than one root and Newton can jump far between them. A shunt or a
