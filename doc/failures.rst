@@ -439,7 +439,8 @@ Stalled time step in a driver mismatch sample
    tighter tolerance only makes such a step rarer.
 
    The rate was measured on the first 0.95 us of the driver bench at ss_cold (the supply ramp and the
-   release, 12 s of CPU a run), in two sets of 96 runs: sample 1 with rshunt stepped by 0.0137 % a run, and
+   release, 12 s of CPU a run; plain ngspice on the decks of signoff sim, extracted driver and schematic
+   blocks), in two sets of 96 runs: sample 1 with rshunt stepped by 0.0137 % a run, and
    the mismatch seeds 2 to 97, each with the 1 fF node shunt of the bench at the time. The original
    netlist stopped in 6 of 192 runs: five with a shifter latch mid-flip (GO's in three, GC's in two), and
    one at the release in the driver's own VOUT-domain latch (swg, swgb). Measured on the same 192 runs,
