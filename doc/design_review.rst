@@ -9,6 +9,7 @@ a reading of the drawn driver, the model and the CI run of commit 80bfc4c, R41 t
 revised plan for the start-up sequence, the headroom budget and the dead times, and R46 to R50 from a reading of
 the start-up circuits as first built, with cases worked by hand from the gm/ID tables. R51 to R53 come from a
 reading of the soft-start reference as built, with cases worked by hand and operating points of single devices.
+R54 comes from a run of the load step at ss, 1.45 V and 125 C.
 The fixes are in the circuits,
 and the last column names the row of the sign-off configuration, the test or the run that covers each case.
 Where that row is still pending, or the fix is not built yet, its value and reason are in ``signoff/pending``.
@@ -378,6 +379,12 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - The offset is stated with the soft start in the Architecture document. The mismatch samples of the output
        rows run the whole pump, soft start included.
      - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
+   * - R54
+     - ss, 1.45 V, 125 C, load falling 1 to 0.1 mA. In dropout at 1 mA the amplifier rests on its clamp, and MP
+       delivers full charge for about 1 us: 9.72 %.
+     - step deviation over 5 %
+     - Faster phase A, degenerated pair with a third of CC, 13 pF reservoir: 4.70 %.
+     - ``step_deviation_hot_low``
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

@@ -114,6 +114,30 @@ Loop crossing near 5 MHz
    too large for the pump's own gain. Rz is now two thirds of its first value and the Miller capacitor three
    times larger. A run with Rz at a third crossed at only 0.72 MHz at 0.1 mA, too low for the load step.
 
+Overshoot after the load falls at the slow corner, 1.45 V and 125 C
+   When the load fell from 1 to 0.1 mA at ss, 1.45 V and 125 C, the loadstep bench read 9.72 % (signoff sim on
+   the circuit of commit 9f3bf64, schematic blocks with the extracted driver, as are all runs of this note). At
+   1 mA the doubler was in dropout there (2.437 V before the edge) and the amplifier rested on its output clamp.
+   After the edge EAO needed about 1 us to reach its working level, and until then MP went on delivering
+   full-load charge, so the output's cycle average rose to 2.674 V. Attempts, each a run of that case:
+
+   #. A faster phase A: the clock generator's gates and CKA's and CKB's inverters three times wider, a
+      two-stage N-switch driver, and MN twice as wide (400 um). The pump then holds 2.50 V at 1 mA there, and
+      the step read 6.45 %, at 594.9 uA of quiescent input current at tt (limit 600 uA).
+   #. MC twice as wide as well: 5.09 %, at 630 uA. An added on-delay of MO: 4.69 %, at 634 uA. Both over
+      the current limit, and not kept.
+   #. The amplifier's second stage twice as wide, and the input pair degenerated so that its gm at 125 C
+      falls by 3, with the Miller capacitor cut and the nulling resistor raised by the same ratio: EAO slews
+      three times faster. 6.28 % with the 26 pF reservoir of VON, because the sink only pulls VON down and
+      VON then climbs back only through MP's gate-charge dumps. With the lower gm the ceiling's leak pulled
+      VOUT down by 12 to 20 mV until the ceiling's first diode was widened to 32 um.
+   #. The reservoir halved to 13 pF: 4.59 %, but with 0.1 mA PG's low level alternated from cycle to cycle
+      (by up to 51 mV at tt), because the 40x sink over-corrected each gate-charge dump.
+
+   The circuit now has all of attempt 1 and 3, the 13 pF reservoir, and the sink at 30x: 4.70 % and 1 us to
+   settle at that case, no cycle-to-cycle alternation of PG at tt or ff_hot with 0.1 mA, 594.1 uA at tt with
+   no load, and a phase margin of 47.1 deg at ff_hot with 1 mA and 52.2 deg with 0.1 mA (loop bench).
+
 Faster driver
 -------------
 
