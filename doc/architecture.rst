@@ -139,6 +139,9 @@ switch the trip is set by the supply that the detector needs to work, about 1.34
 the ramp) and about 0.95 V at ff_hot (0.58 us). Its output passes through a latch that is transparent only
 while CLK is low, where CKB is low, so the release cannot cut a phase short. The release is one-shot. Once REL
 is high it holds the detector's output high, so a sag of VOUT never returns the pump to precharge.
+Slower supply ramps (5 us and longer), and VREF or IBIAS applied after VIN, fail at the slow corner with 1 mA:
+the release trips as soon as the detector works, near a VIN of 0.95 V where the pump cannot run at -40 C, it
+never returns to precharge, and the pump does not start (runs named in the datasheet's Operating conditions).
 
 REL then takes the precharge switch's gate to VOUT through a level shifter and ties its well to VOUT. Before the
 release the well is tied to VIN, which is the higher terminal during precharge, and a capacitor of about 1.3 pF

@@ -65,10 +65,17 @@ Operating conditions
      - 300 pF cap_cmim (447 um by 447 um), with up to 1.3 pF from CFB to substrate
    * - COUT
      - 1 nF cap_cmim (816.5 um by 816.5 um)
+   * - Start-up
+     - VIN ramped from 0 V to its level in 1 us, with VREF and IBIAS applied before VIN rises
 
 The corners of sign-off are typical (tt, 1.5 V, 27 C), slow and cold (ss_cold, 1.45 V, -40 C, resistors and
 capacitors at their worst case) and fast and hot (ff_hot, 1.65 V, 125 C, resistors and capacitors at their best
 case).
+
+Slower supply ramps (5 us and longer), and VREF or IBIAS applied after VIN, fail at the slow corner with 1 mA:
+the pump does not start, and its output stays at 0.81 V. This was run with a 5 us ramp and with IBIAS applied
+from 1.5 to 2 us (copies of the startup bench at ss_cold, commit dc35dde), and with 20 us ramps and with VREF and
+IBIAS applied from 2 to 3 us on the circuit of commit 8126ae9, all on schematic blocks with the extracted driver.
 
 Performance
 -----------

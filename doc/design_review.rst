@@ -9,7 +9,8 @@ a reading of the drawn driver, the model and the CI run of commit 80bfc4c, R41 t
 revised plan for the start-up sequence, the headroom budget and the dead times, and R46 to R50 from a reading of
 the start-up circuits as first built, with cases worked by hand from the gm/ID tables. R51 to R53 come from a
 reading of the soft-start reference as built, with cases worked by hand and operating points of single devices.
-R54 comes from a run of the load step at ss, 1.45 V and 125 C.
+R54 comes from a run of the load step at ss, 1.45 V and 125 C, and R55 from start-up runs with slower supply
+ramps and late references.
 The fixes are in the circuits,
 and the last column names the row of the sign-off configuration, the test or the run that covers each case.
 Where that row is still pending, or the fix is not built yet, its value and reason are in ``signoff/pending``.
@@ -385,6 +386,12 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - step deviation over 5 %
      - Faster phase A, degenerated pair with a third of CC, 13 pF reservoir: 4.70 %.
      - ``step_deviation_hot_low``
+   * - R55
+     - ss_cold, 1 mA, VIN ramped in 5 us or more, or VREF or IBIAS after VIN. The release trips near 0.95 V of
+       VIN and never returns to precharge; the output stays at 0.81 V.
+     - pump does not start
+     - No change. The datasheet names the start-up conditions.
+     - Operating conditions of the datasheet
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given
