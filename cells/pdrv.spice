@@ -17,17 +17,14 @@ XMrep IERR von rsrc rsrc sg13_hv_pmos w=10u l=0.4u ng=1
 XMfloor IERR IBUF VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
 
 * Sinking buffer on VON
-* The replica's shortfall against IERR is taken by the diode, mirrored 30 x and sunk from VON.
-* At 40 x with the 13 pF reservoir the sink over-corrected each gate-charge dump, and PG's low level
-* alternated from cycle to cycle at 0.1 mA.
+* The replica's shortfall against IERR is taken by the diode, mirrored 40 x and sunk from VON.
 XMqd IERR IERR VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMqm sinkg IERR VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMsd sinkg sinkg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMsink von sinkg VSS VSS sg13_hv_nmos w=30u l=0.45u ng=6
+XMsink von sinkg VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
 XMpull von pbias VIN VIN sg13_hv_pmos w=0.4u l=1u ng=1
-* Size the reservoir at 13 pF (10 x MP's gate), each charge dump about 9 % of the PG swing, so VON
-* follows IERR down within a few cycles when the load falls at the slow corner, 1.45 V and 125 C.
-XCres von VIN cap_cmim w=93.34u l=93.34u
+* Size the reservoir at 26 pF (20 x MP's gate) to keep each charge dump under 5 % of the PG swing.
+XCres von VIN cap_cmim w=132u l=132u
 
 * Clock input
 XMckn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -84,18 +84,17 @@ The top cell aurlock (VIN VSS VOUT CFT CFB CLK VREF IBIAS) only wires these cell
 P-channel driver
 ----------------
 
-The driver has three parts. The on-level generator holds VON with a sinking buffer and a 13 pF reservoir
+The driver has three parts. The on-level generator holds VON with a sinking buffer and a 26 pF reservoir
 capacitor while PG dumps MP's gate charge onto it each cycle. The latch is cross-coupled, with diode-connected
 PMOS loads as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN
 with a PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
 start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, with a time
-constant of about 0.35 us (scaled by hand from 0.7 us measured with a 26 pF reservoir), so MP goes on pumping.
-That is why the reservoir is no larger: with 26 pF the load step at ss, 1.45 V and 125 C read 6.28 %, against
-4.70 % with 13 pF (signoff sim of the loadstep bench, schematic blocks with the extracted driver). The sink
-mirrors the replica's shortfall 30 times; at 40 times with 13 pF it over-corrected each dump, and PG's low
-level alternated from cycle to cycle at 0.1 mA in the dcload bench. Before the soft start this let VOUT overshoot to about 3.0 V
+constant of about 0.7 us, so MP goes on pumping. The same slow recovery sets the overshoot when the load falls
+at ss, 1.45 V and 125 C (6.28 %, step_deviation_hot_low in the pending list). A 13 pF reservoir with a 30x sink
+cut that to 4.70 % but slowed PG's fall at 1 mA to about 10 ns and let driver mismatch samples at ss_cold miss
+a cycle (see the design failures). Before the soft start the slow recovery let VOUT overshoot to about 3.0 V
 at ff_hot with no load. A VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
 regulation at light load and cost the loop 1.1 deg of phase margin at ff_hot with 0.1 mA, so it is not in
 the circuit (see the design failures).

@@ -381,17 +381,17 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        rows run the whole pump, soft start included.
      - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
    * - R54
-     - ss, 1.45 V, 125 C, load falling 1 to 0.1 mA. In dropout at 1 mA the amplifier rests on its clamp, and MP
-       delivers full charge for about 1 us: 9.72 %.
-     - step deviation over 5 %
-     - Faster phase A, degenerated pair with a third of CC, 13 pF reservoir: 4.70 %.
+     - ss, 1.45 V, 125 C, load falling. In dropout the amplifier rests on its clamp, and MP delivers full charge
+       for 1 us: 9.72 %.
+     - step over 5 %
+     - Faster phase A, degenerated pair: 6.28 %, pending.
      - ``step_deviation_hot_low``
    * - R55
-     - ss_cold, 1 mA, VIN ramped in 5 us or more, or VREF or IBIAS after VIN. The release trips near 0.95 V of
-       VIN and never returns to precharge; the output stays at 0.81 V.
+     - ss_cold, 1 mA, VIN ramp of 5 us or more, or VREF or IBIAS after VIN: the release trips early and never
+       returns; the output stays at 0.81 V.
      - pump does not start
-     - No change. The datasheet names the start-up conditions.
-     - Operating conditions of the datasheet
+     - Start-up conditions named in the datasheet.
+     - datasheet
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

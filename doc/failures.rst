@@ -133,10 +133,15 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
       VOUT down by 12 to 20 mV until the ceiling's first diode was widened to 32 um.
    #. The reservoir halved to 13 pF: 4.59 %, but with 0.1 mA PG's low level alternated from cycle to cycle
       (by up to 51 mV at tt), because the 40x sink over-corrected each gate-charge dump.
+   #. The reservoir at 13 pF with the sink at 30x: 4.70 % and 1 us to settle at that case, with no
+      alternation at tt or ff_hot with 0.1 mA. In the CI run of commit 0da91ab PG's fall at 1 mA then took
+      9.95 ns at tt and 10.1 ns at ff_hot (limit 4 ns), and 4 of the 20 driver mismatch samples at ss_cold
+      missed a cycle. The model's pump transient in the copy with the planted divider fault also stopped on
+      a too-small time step at tt. The slow fall was not analysed further.
 
-   The circuit now has all of attempt 1 and 3, the 13 pF reservoir, and the sink at 30x: 4.70 % and 1 us to
-   settle at that case, no cycle-to-cycle alternation of PG at tt or ff_hot with 0.1 mA, 594.1 uA at tt with
-   no load, and a phase margin of 47.1 deg at ff_hot with 1 mA and 52.2 deg with 0.1 mA (loop bench).
+   The circuit keeps attempts 1 and 3 with the 26 pF reservoir and the 40x sink: 6.28 % at that case, and the
+   row stays in the pending list. VON's recovery through the gate-charge dumps is what remains. A VON pull-up
+   would speed it, and the one tried cost phase margin (see VON pull-up against the loop's phase margin).
 
 Faster driver
 -------------

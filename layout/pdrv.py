@@ -96,7 +96,7 @@ NMOS = [
     ("XMfloor", "n", 0.4, 4, 1, "VSS IERR", "IBUF"),
     ("XMsd", "n", 1, 0.45, 1, "VSS sinkg", "sinkg"),
     ("TVSS2", "ptap"),
-    ("XMsink", "n", 30, 0.45, 6, "VSS von VSS von VSS von VSS", "sinkg"),
+    ("XMsink", "n", 40, 0.45, 8, "VSS von VSS von VSS von VSS von VSS", "sinkg"),
     ("TVSS3", "ptap"),
     ("XMckn", "n", 1, 0.45, 1, "VSS ckbn", "CKB"),
     ("XMinvn", "n", 1, 0.45, 1, "VSS adl_ckbn", "CKB"),
@@ -200,7 +200,7 @@ def pcell_specs():
     specs["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
     specs["ptap"] = ("ptap1", {"w": "1u", "l": "1u"})
 
-    # Draw the 13 pF reservoir as two 66 um units in parallel, since one MIM may not exceed 5625 um2 (MIM.g)
+    # Draw the 132 um reservoir as four 66 um units in parallel, since one MIM may not exceed 5625 um2 (MIM.g)
     specs["cres"] = ("cmim", {"w": "66u", "l": "66u"})
     specs["cref"] = ("cmim", {"w": "12u", "l": "12u"})
     return specs
@@ -349,7 +349,7 @@ def place_capacitors(top, pcells, tracks, right, ceiling):
     # Place the reservoir units above the PMOS row, VON on top and VIN below
     von, vin = tracks["von"][0], tracks["VIN"][0]
     unit, pitch = 66.0, 69.0
-    units = [right + 25.0 - unit - n * pitch for n in range(2)]
+    units = [right + 25.0 - unit - n * pitch for n in range(4)]
     for x in units:
         top.add(gdstk.Reference(pcells["cres"], (x, ceiling)))
     box(top, M5, units[-1] - 0.6, ceiling - 0.6, units[0] + unit + 0.6, ceiling + unit + 0.6)
