@@ -52,7 +52,7 @@ Blocks
        ramped by a 1 uA follower into about 2.3 pF until it meets VREF
    * - ea
      - VIN VSS VREF FB EAO IEA
-     - two-stage Miller amplifier, source-degenerated NMOS input pair, first-stage ceiling and floor against wind-up, output clamped at
+     - two-stage Miller amplifier, NMOS input pair, first-stage ceiling and floor against wind-up, output clamped at
        45 to 53 uA of IERR through a quarter-scale replica of the V-to-I; its reference input is VRS in the top cell
    * - vi
      - VIN VSS EAO IERR
@@ -65,7 +65,7 @@ Blocks
      - edge detector on CKB and pulse-gated mirrors into the latch's discharge nodes
    * - ndrv
      - VIN VSS CKA NG
-     - two inverters, the second into MN's gate
+     - tapered inverter chain
    * - clkgen
      - VIN VSS VOUT CLK MPON NG GC GO CKA CKB REL
      - input buffer, break-before-make from MPON, NG, GC and GO, and the one-shot precharge release REL
@@ -91,10 +91,7 @@ with a PMOS and connects PG to VON with an NMOS switch, with break-before-make b
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
 start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, with a time
-constant of about 0.7 us, so MP goes on pumping. The same slow recovery sets the overshoot when the load falls
-at ss, 1.45 V and 125 C (6.28 %, step_deviation_hot_low in the pending list). A 13 pF reservoir with a 30x sink
-cut that to 4.70 % but slowed PG's fall at 1 mA to about 10 ns and let driver mismatch samples at ss_cold miss
-a cycle (see the design failures). Before the soft start the slow recovery let VOUT overshoot to about 3.0 V
+constant of about 0.7 us, so MP goes on pumping. Before the soft start this let VOUT overshoot to about 3.0 V
 at ff_hot with no load. A VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
 regulation at light load and cost the loop 1.1 deg of phase margin at ff_hot with 0.1 mA, so it is not in
 the circuit (see the design failures).

@@ -73,9 +73,9 @@ capacitors at their worst case) and fast and hot (ff_hot, 1.65 V, 125 C, resisto
 case).
 
 Slower supply ramps (5 us and longer), and VREF or IBIAS applied after VIN, fail at the slow corner with 1 mA:
-the pump does not start, and its output stays at 0.81 V. This was run with a 5 us ramp and with IBIAS applied
-from 1.5 to 2 us (copies of the startup bench at ss_cold, commit dc35dde), and with 20 us ramps and with VREF and
-IBIAS applied from 2 to 3 us on the circuit of commit 8126ae9, all on schematic blocks with the extracted driver.
+the pump does not start, and its output stays at 0.81 V. This was run with 5 and 20 us ramps, with IBIAS
+applied from 1.5 to 2 us and with VREF and IBIAS applied from 2 to 3 us, on the circuit of commit 8126ae9 with
+schematic blocks and the extracted driver.
 
 Performance
 -----------

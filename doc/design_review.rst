@@ -384,7 +384,7 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ss, 1.45 V, 125 C, load falling. In dropout the amplifier rests on its clamp, and MP delivers full charge
        for 1 us: 9.72 %.
      - step over 5 %
-     - Faster phase A, degenerated pair: 6.28 %, pending.
+     - None kept: faster phase A with a degenerated pair gave 6.28 % but 35.5 deg at ff_hot, 1 mA. Pending.
      - ``step_deviation_hot_low``
    * - R55
      - ss_cold, 1 mA, VIN ramp of 5 us or more, or VREF or IBIAS after VIN: the release trips early and never

@@ -138,10 +138,14 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
       9.95 ns at tt and 10.1 ns at ff_hot (limit 4 ns), and 4 of the 20 driver mismatch samples at ss_cold
       missed a cycle. The model's pump transient in the copy with the planted divider fault also stopped on
       a too-small time step at tt. The slow fall was not analysed further.
+   #. Attempts 1 and 3 with the 26 pF reservoir and the 40x sink: 6.28 % at that case, with PG's edges under
+      1 ns at 1 mA and no missed cycle in driver mismatch samples 1, 3, 7, 13, 14, 18 and 20 at ss_cold. In the CI run of commit 12d2585 the loop's
+      phase margin at ff_hot with 1 mA was 35.5 deg (limit 45 deg; 52.4 deg at tt with 1 mA), at a crossing of
+      3.16 MHz. The loop bench had been run at ff_hot only with the 13 pF driver (47.1 deg).
 
-   The circuit keeps attempts 1 and 3 with the 26 pF reservoir and the 40x sink: 6.28 % at that case, and the
-   row stays in the pending list. VON's recovery through the gate-charge dumps is what remains. A VON pull-up
-   would speed it, and the one tried cost phase margin (see VON pull-up against the loop's phase margin).
+   None of these is kept: the devices are those of commit 8126ae9, and the row stays in the pending list at
+   9.72 %. What remains is VON's slow recovery through the gate-charge dumps and the amplifier's slew off its
+   clamp, each of which the attempts above moved only at the cost of another row.
 
 Faster driver
 -------------
