@@ -382,7 +382,7 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
    * - R54
      - ss, 1.45 V, 125 C, load falling. In dropout the amplifier rests on its clamp, and MP delivers full charge
-       for 1 us: 9.72 %.
+       for 0.5 to 1 us: 9.72 %.
      - step over 5 %
      - None kept: faster phase A with a degenerated pair gave 6.28 % but 35.5 deg at ff_hot, 1 mA. Pending.
      - ``step_deviation_hot_low``
@@ -391,7 +391,7 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        returns; the output stays at 0.81 V.
      - pump does not start
      - Start-up conditions named in the datasheet.
-     - datasheet
+     - no row; the start-up runs named in the datasheet's Operating conditions (not in CI)
 
 Checked by hand in the first reading and not shown to fail: the ss_cold headroom, the efficiency at ff_hot, the
 ripple and the DC error budget. The CPU time of a pump cycle was measured on the sign-off benches and is given

@@ -118,10 +118,10 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
    When the load fell from 1 to 0.1 mA at ss, 1.45 V and 125 C, the loadstep bench read 9.72 % (signoff sim on
    the circuit of commit 9f3bf64, schematic blocks with the extracted driver, as are all runs of this note). At
    1 mA the doubler was in dropout there (2.437 V before the edge) and the amplifier rested on its output clamp.
-   After the edge EAO needed about 1 us to reach its working level, and until then MP went on delivering
+   After the edge EAO needed 0.5 to 1 us to reach its working level, and until then MP went on delivering
    full-load charge, so the output's cycle average rose to 2.674 V. Attempts, each a run of that case:
 
-   #. A faster phase A: the clock generator's gates and CKA's and CKB's inverters three times wider, a
+   #. A faster phase A: the clock generator's gates twice as wide and CKA's and CKB's inverters three times, a
       two-stage N-switch driver, and MN twice as wide (400 um). The pump then holds 2.50 V at 1 mA there, and
       the step read 6.45 %, at 594.9 uA of quiescent input current at tt (limit 600 uA).
    #. MC twice as wide as well: 5.09 %, at 630 uA. An added on-delay of MO: 4.69 %, at 634 uA. Both over
@@ -139,9 +139,11 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
       missed a cycle. The model's pump transient in the copy with the planted divider fault also stopped on
       a too-small time step at tt. The slow fall was not analysed further.
    #. Attempts 1 and 3 with the 26 pF reservoir and the 40x sink: 6.28 % at that case, with PG's edges under
-      1 ns at 1 mA and no missed cycle in driver mismatch samples 1, 3, 7, 13, 14, 18 and 20 at ss_cold. In the CI run of commit 12d2585 the loop's
-      phase margin at ff_hot with 1 mA was 35.5 deg (limit 45 deg; 52.4 deg at tt with 1 mA), at a crossing of
-      3.16 MHz. The loop bench had been run at ff_hot only with the 13 pF driver (47.1 deg).
+      1 ns at tt and ff_hot with 1 mA, and no missed cycle in driver mismatch samples 1, 3, 7, 13, 14, 18 and
+      20 at ss_cold (the decks of the CI run above with this driver swapped in). In the CI run of commit
+      12d2585 the loop's phase margin at ff_hot with 1 mA was 35.5 deg (limit 45 deg; 52.4 deg at tt with
+      1 mA), at a crossing of 3.16 MHz. The loop bench had been run at ff_hot only with the 13 pF driver
+      (47.1 deg).
 
    None of these is kept: the devices are those of commit 8126ae9, and the row stays in the pending list at
    9.72 %. What remains is VON's slow recovery through the gate-charge dumps and the amplifier's slew off its
