@@ -152,8 +152,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - Every corner. MP runs in triode in phase B, so the pump is a resistance-mode plant whose gain moves
        from 0.95 MHz to 3.5 MHz of crossover at ff_hot and whose supply feed-through at 1.45 V is large.
      - rejection, margin and load step
-     - The amplifier's input pair lost its degeneration and the V-to-I gained a bleed, so the gain at light
-       load and at the low supply rose while the margin at the highest plant gain held.
+     - The V-to-I gained a bleed and the input pair lost its degeneration, so the gain at light load and at
+       the low supply rose while the margin at the highest plant gain held. A smaller degeneration is back
+       for the load step (R54).
      - ``loop_phase_margin``, ``supply_rejection``, ``step_deviation`` at every corner, and the crossings
    * - R21
      - ss_cold. vsg_full was read at a forced 60 uA, while the amplifier's clamp stops IERR near 50 uA, and
@@ -298,8 +299,9 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - GO waits for CFT to reach VOUT. Not built yet.
      - ``iq_noload`` (pending as a fix not built)
    * - R44
-     - ss_cold with fast RC, 1 mA. The input pair's gm rises 1.7 times from hot to cold, so the cold corner can
-       carry the highest loop gain, and the crossing case reads 38.6 deg.
+     - ss_cold with fast RC, 1 mA. The input pair's gm rose 1.7 times from hot to cold (about 1.2 times with the
+       degeneration of R54), so the cold corner can carry the highest loop gain, and the crossing case read
+       38.6 deg.
      - breaks loop_phase_margin
      - A PTAT tail that holds the pair's gm flat over temperature. Not built yet.
      - ``loop_phase_margin``, the regulator crossings (pending)
@@ -381,10 +383,10 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        rows run the whole pump, soft start included.
      - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
    * - R54
-     - ss, 1.45 V, 125 C, load falling. In dropout the amplifier rests on its clamp, and MP delivers full charge
-       for 0.5 to 1 us: 9.72 %.
+     - ss, 1.45 V, 125 C, load falling: in dropout the amplifier sits on its clamp, and MP over-delivers for up
+       to 1 us (9.72 %).
      - step over 5 %
-     - None kept: faster phase A with a degenerated pair gave 6.28 % but 35.5 deg at ff_hot, 1 mA. Pending.
+     - Faster phase A, 14.6 pF VON reservoir, degenerated pair: 4.67 %.
      - ``step_deviation_hot_low``
    * - R55
      - ss_cold, 1 mA, VIN ramp of 5 us or more, or VREF or IBIAS after VIN: the release trips early and never

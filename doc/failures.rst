@@ -38,7 +38,8 @@ Slow turn-off of MP
 
 Slow PG fall at tt
    PG fell in 20 ns at tt, because VON was still recovering from the previous gate-charge dump with a 13 pF
-   reservoir and a 20 times sink. The reservoir is now 26 pF and the sink 40 times.
+   reservoir and a 20 times sink. The reservoir was raised to 26 pF and the sink to 40 times; the reservoir
+   is 14.6 pF now (see Overshoot after the load falls at the slow corner, 1.45 V and 125 C).
 
 Switch drive short at ss_cold
    MP's source-gate voltage at full error current was 1.134 V at ss_cold with R1 of 9 um length. R1 is now
@@ -144,10 +145,24 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
       12d2585 the loop's phase margin at ff_hot with 1 mA was 35.5 deg (limit 45 deg; 52.4 deg at tt with
       1 mA), at a crossing of 3.16 MHz. The loop bench had been run at ff_hot only with the 13 pF driver
       (47.1 deg).
+   #. A pull-up on VON driven by the replica's excess over IERR (a PMOS sourced from the IERR node and biased
+      through two diodes, a translinear pair with the shortfall diode), on the 26 pF driver with attempt 1:
+      6.15 %. The loop's phase margin at ff_hot with 0.1 mA fell to 0.6 deg, because at light load the
+      shortfall current is small and the pull-up's standing current grows as its inverse. Not kept.
+   #. Attempt 1 with the reservoir at 19.6 pF: 5.68 %, and the loop's phase margin at ff_hot rose (49.0 deg
+      with 1 mA, 47.2 deg with 0.1 mA), since VON's pole moved up. With 14.6 pF: 5.41 %, PG's fall at 1 mA
+      0.62 ns at tt and 0.86 ns at ff_hot.
+   #. Attempt 1 with the 14.6 pF reservoir, the 40x sink and attempt 3's amplifier: 4.67 %, with 47.1 deg at
+      ff_hot with 1 mA, but the rejection at ss_cold with 1 mA fell from 20.50 dB (attempt 1 with 19.6 pF) to
+      19.10 dB, because the degeneration cuts the pair's gm more at -40 C than at 125 C. The Miller capacitor
+      cut by a further 20 % gave 44.2 deg at ff_hot with 1 mA.
+   #. As the last, with the degeneration at 7.8 kOhm instead of 9.4 kOhm and the nulling resistor at 320 um
+      instead of 360 um: 4.67 % and 0.95 us to settle at that case, 20.18 dB of rejection at ss_cold with
+      1 mA, and 46.3 and 55.1 deg at ff_hot with 1 and 0.1 mA. This is the circuit now.
 
-   None of these is kept: the devices are those of commit 8126ae9, and the row stays in the pending list at
-   9.72 %. What remains is VON's slow recovery through the gate-charge dumps and the amplifier's slew off its
-   clamp, each of which the attempts above moved only at the cost of another row.
+   Attempts 7 to 10 were run on copies of the decks that signoff sim had written for this case and for the
+   loop, psrr, dcload and driver benches, with the changed devices written in; the last was then run again
+   by signoff sim on the cells themselves.
 
 Faster driver
 -------------
