@@ -23,10 +23,8 @@ XMqm sinkg IERR VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 XMsd sinkg sinkg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMsink von sinkg VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
 XMpull von pbias VIN VIN sg13_hv_pmos w=0.4u l=1u ng=1
-* Size the reservoir at 14.6 pF (11 x MP's gate): each charge dump is about 8 % of the PG swing, so PG
-* still settles within its fall time, and VON climbs back through the dumps about 1.8 times sooner than
-* with 26 pF when IERR falls. The smaller reservoir also moves VON's pole up, for phase margin at ff_hot.
-XCres von VIN cap_cmim w=98.73u l=98.73u
+* Size the reservoir at 26 pF (20 x MP's gate) to keep each charge dump under 5 % of the PG swing.
+XCres von VIN cap_cmim w=132u l=132u
 
 * Clock input
 XMckn ckbn CKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -4,8 +4,8 @@
 * MP, 20 Ohm at full IERR with PG at 0.3 V at ss_cold
 XMP CFB PG VIN VIN sg13_hv_pmos w=1000u l=0.4u ng=100
 
-* MN, 7.3 Ohm at ss_cold and 8.5 Ohm at ff_hot with VGS = VIN, wide for phase A at ss and 125 C
-XMN CFB NG VSS VSS sg13_hv_nmos w=400u l=0.45u ng=40
+* MN, 14.5 Ohm at ss_cold and 17 Ohm at ff_hot with VGS = VIN
+XMN CFB NG VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
 
 * MC, 29 Ohm at ss_cold with VSG = VIN only
 XMC CFT GC VIN wellc sg13_hv_pmos w=400u l=0.4u ng=40

@@ -52,9 +52,8 @@ Blocks
        ramped by a 1 uA follower into about 2.3 pF until it meets VREF
    * - ea
      - VIN VSS VREF FB EAO IEA
-     - two-stage Miller amplifier, degenerated NMOS input pair, first-stage ceiling and floor against wind-up,
-       output clamped at 45 to 53 uA of IERR through a quarter-scale replica of the V-to-I; its reference input is
-       VRS in the top cell
+     - two-stage Miller amplifier, NMOS input pair, first-stage ceiling and floor against wind-up, output clamped at
+       45 to 53 uA of IERR through a quarter-scale replica of the V-to-I; its reference input is VRS in the top cell
    * - vi
      - VIN VSS EAO IERR
      - PMOS follower with rppd to VIN, a bleed on the mirror diode, and one NMOS mirror
@@ -66,7 +65,7 @@ Blocks
      - edge detector on CKB and pulse-gated mirrors into the latch's discharge nodes
    * - ndrv
      - VIN VSS CKA NG
-     - two tapered inverters
+     - tapered inverter chain
    * - clkgen
      - VIN VSS VOUT CLK MPON NG GC GO CKA CKB REL
      - input buffer, break-before-make from MPON, NG, GC and GO, and the one-shot precharge release REL
@@ -85,17 +84,17 @@ The top cell aurlock (VIN VSS VOUT CFT CFB CLK VREF IBIAS) only wires these cell
 P-channel driver
 ----------------
 
-The driver has three parts. The on-level generator holds VON with a sinking buffer and a 14.6 pF reservoir
+The driver has three parts. The on-level generator holds VON with a sinking buffer and a 26 pF reservoir
 capacitor while PG dumps MP's gate charge onto it each cycle. The latch is cross-coupled, with diode-connected
 PMOS loads as its level-shift and clamp pair, and runs from a tail of only 4 uA. The output stage pulls PG to VIN
 with a PMOS and connects PG to VON with an NMOS switch, with break-before-make between the two.
 
 The sinking buffer only pulls VON down. When IERR falls to zero, for example as VOUT passes its target during
-start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, each about a
-twelfth of the gap from VON to VIN, so MP goes on pumping for several cycles. Before the soft start this let
-VOUT overshoot to about 3.0 V at ff_hot with no load. A VON pull-up enabled while the IERR node sits close to VIN
-removed that overshoot, but it also acted in regulation at light load and cost the loop 1.1 deg of phase margin
-at ff_hot with 0.1 mA, so it is not in the circuit (see the design failures).
+start-up, the replica is left overdriven and VON recovers only through the gate-charge dumps, with a time
+constant of about 0.7 us, so MP goes on pumping. Before the soft start this let VOUT overshoot to about 3.0 V
+at ff_hot with no load. A VON pull-up enabled while the IERR node sits close to VIN removed that overshoot, but it also acted in
+regulation at light load and cost the loop 1.1 deg of phase margin at ff_hot with 0.1 mA, so it is not in
+the circuit (see the design failures).
 
 The NMOS switch's gate swings from VSS to VOUT. It is one side of a ratioed level shifter into the VOUT domain,
 set from the latch state only while the pull-up is off and cleared from the latch node that the pulse pulls down.

@@ -192,7 +192,7 @@ from that run's waveforms and figures.
 
 .. figure:: pdrv_layout.png
 
-   The drawn P-channel driver with its anti-deadlock block, 274.6 by 105.3 um (layout/pdrv.py, picture by
+   The drawn P-channel driver with its anti-deadlock block, 274.6 by 114.3 um (layout/pdrv.py, picture by
    layout/picture.py).
 
 Open items

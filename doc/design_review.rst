@@ -152,9 +152,8 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - Every corner. MP runs in triode in phase B, so the pump is a resistance-mode plant whose gain moves
        from 0.95 MHz to 3.5 MHz of crossover at ff_hot and whose supply feed-through at 1.45 V is large.
      - rejection, margin and load step
-     - The V-to-I gained a bleed and the input pair lost its degeneration, so the gain at light load and at
-       the low supply rose while the margin at the highest plant gain held. A smaller degeneration is back
-       for the load step (R54).
+     - The amplifier's input pair lost its degeneration and the V-to-I gained a bleed, so the gain at light
+       load and at the low supply rose while the margin at the highest plant gain held.
      - ``loop_phase_margin``, ``supply_rejection``, ``step_deviation`` at every corner, and the crossings
    * - R21
      - ss_cold. vsg_full was read at a forced 60 uA, while the amplifier's clamp stops IERR near 50 uA, and
@@ -299,9 +298,8 @@ Where that row is still pending, or the fix is not built yet, its value and reas
      - GO waits for CFT to reach VOUT. Not built yet.
      - ``iq_noload`` (pending as a fix not built)
    * - R44
-     - ss_cold with fast RC, 1 mA. The input pair's gm rose 1.7 times from hot to cold (about 1.2 times with the
-       degeneration of R54), so the cold corner can carry the highest loop gain, and the crossing case read
-       38.6 deg.
+     - ss_cold with fast RC, 1 mA. The input pair's gm rises 1.7 times from hot to cold, so the cold corner can
+       carry the highest loop gain, and the crossing case reads 38.6 deg.
      - breaks loop_phase_margin
      - A PTAT tail that holds the pair's gm flat over temperature. Not built yet.
      - ``loop_phase_margin``, the regulator crossings (pending)
@@ -383,10 +381,10 @@ Where that row is still pending, or the fix is not built yet, its value and reas
        rows run the whole pump, soft start included.
      - ``vout_low_mismatch``, ``vout_high_mismatch``, ``regulates``
    * - R54
-     - ss, 1.45 V, 125 C, load falling: in dropout the amplifier sits on its clamp, and MP over-delivers for up
-       to 1 us (9.72 %).
+     - ss, 1.45 V, 125 C, load falling: in dropout the amplifier sits on its clamp, so MP over-delivers
+       (9.72 %).
      - step over 5 %
-     - Faster phase A, 14.6 pF VON reservoir, degenerated pair: 4.67 %.
+     - None kept; best 4.67 % (faster phase A, 14.6 pF reservoir, degenerated pair), but PG alternated.
      - ``step_deviation_hot_low``
    * - R55
      - ss_cold, 1 mA, VIN ramp of 5 us or more, or VREF or IBIAS after VIN: the release trips early and never

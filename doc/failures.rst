@@ -38,8 +38,7 @@ Slow turn-off of MP
 
 Slow PG fall at tt
    PG fell in 20 ns at tt, because VON was still recovering from the previous gate-charge dump with a 13 pF
-   reservoir and a 20 times sink. The reservoir was raised to 26 pF and the sink to 40 times; the reservoir
-   is 14.6 pF now (see Overshoot after the load falls at the slow corner, 1.45 V and 125 C).
+   reservoir and a 20 times sink. The reservoir is now 26 pF and the sink 40 times.
 
 Switch drive short at ss_cold
    MP's source-gate voltage at full error current was 1.134 V at ss_cold with R1 of 9 um length. R1 is now
@@ -158,11 +157,24 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
       cut by a further 20 % gave 44.2 deg at ff_hot with 1 mA.
    #. As the last, with the degeneration at 7.8 kOhm instead of 9.4 kOhm and the nulling resistor at 320 um
       instead of 360 um: 4.67 % and 0.95 us to settle at that case, 20.18 dB of rejection at ss_cold with
-      1 mA, and 46.3 and 55.1 deg at ff_hot with 1 and 0.1 mA. This is the circuit now.
+      1 mA, and 46.3 and 55.1 deg at ff_hot with 1 and 0.1 mA. In the CI run of commit 1d567c2 PG's low
+      level then alternated from cycle to cycle at tt with 0.5 mA (0.642 and 0.674 V), so PG's fall read
+      11.75 ns there (limit 4 ns): with 14.6 pF the 40x sink over-corrects each gate-charge dump at that load,
+      as it did at 13 pF with 0.1 mA (attempt 4). That point had not been run before the CI.
+   #. Attempt 10 with the sink at 30x: PG's fall 0.66 ns at tt with 0.5 mA and at most 1.07 ns at tt with
+      0, 0.5 and 1 mA and at ff_hot with 0.5 and 1 mA, but the loop's phase margin at ff_hot with 1 mA fell
+      to 44.5 deg (50.9 deg with 0.1 mA), since the weaker sink moves VON's pole down again. The load step
+      was not run with it.
 
-   Attempts 7 to 10 were run on copies of the decks that signoff sim had written for this case and for the
-   loop, psrr, dcload and driver benches, with the changed devices written in; the last was then run again
-   by signoff sim on the cells themselves.
+   Attempts 7 to 11 were run on copies of the decks that signoff had written for this case and for the loop,
+   psrr, dcload and driver benches, with the changed devices written in. Attempt 10 was also run by signoff
+   sim on the cells themselves and by the CI run of commit 1d567c2.
+
+   None of these is kept: the devices are those of commit 8126ae9, and the row stays in the pending list at
+   9.72 %. Attempt 10 is the lead: it met the step at ss, 1.45 V and 125 C and at ss_cold (4.67 and
+   2.78 %), the rejection at ss_cold with 1 mA (20.18 dB, where the kept circuit reads 12.81 dB) and the
+   phase margins, and needs a VON loop that does not over-correct at 14.6 pF without losing the phase
+   margin at ff_hot with 1 mA that attempt 11 lost.
 
 Faster driver
 -------------

@@ -200,8 +200,8 @@ def pcell_specs():
     specs["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
     specs["ptap"] = ("ptap1", {"w": "1u", "l": "1u"})
 
-    # Draw the 14.6 pF reservoir as three 57 um units in parallel, since one MIM may not exceed 5625 um2 (MIM.g)
-    specs["cres"] = ("cmim", {"w": "57u", "l": "57u"})
+    # Draw the 132 um reservoir as four 66 um units in parallel, since one MIM may not exceed 5625 um2 (MIM.g)
+    specs["cres"] = ("cmim", {"w": "66u", "l": "66u"})
     specs["cref"] = ("cmim", {"w": "12u", "l": "12u"})
     return specs
 
@@ -348,8 +348,8 @@ def place_capacitors(top, pcells, tracks, right, ceiling):
 
     # Place the reservoir units above the PMOS row, VON on top and VIN below
     von, vin = tracks["von"][0], tracks["VIN"][0]
-    unit, pitch = 57.0, 60.0
-    units = [right + 25.0 - unit - n * pitch for n in range(3)]
+    unit, pitch = 66.0, 69.0
+    units = [right + 25.0 - unit - n * pitch for n in range(4)]
     for x in units:
         top.add(gdstk.Reference(pcells["cres"], (x, ceiling)))
     box(top, M5, units[-1] - 0.6, ceiling - 0.6, units[0] + unit + 0.6, ceiling + unit + 0.6)

@@ -21,8 +21,8 @@ SWEEP = (2.30, 2.70, 1e-3)
 FINE_POINTS = 2000
 
 # Nodes that the sweep records, to start an operating point from the sweep's solution
-NODES = ["pg", "mpon", "eao", "ierr", "iea", "ilat", "ibuf", "iadl", "xea.x", "xea.mir", "xea.tail", "xea.s1",
-         "xea.s2", "xea.xz", "xea.kg", "xea.kc", "xea.kp", "xea.d1", "xea.d2", "xvi.src", "xvi.dn", "xbias.pgate"]
+NODES = ["pg", "mpon", "eao", "ierr", "iea", "ilat", "ibuf", "iadl", "xea.x", "xea.mir", "xea.tail", "xea.xz",
+         "xea.kg", "xea.kc", "xea.kp", "xea.d1", "xea.d2", "xvi.src", "xvi.dn", "xbias.pgate"]
 STATIC_NODESET = ".nodeset v(pg)=0.5 v(mpon)={vdd}"
 
 # Limits of the checks at each operating point

@@ -145,7 +145,7 @@ The P-channel driver and its anti-deadlock block are drawn by `layout/pdrv.py` (
 that places the kit's PCells, made one at a time through KLayout, in a PMOS row and an NMOS row with their
 routing channels between. The latch's cross-coupled pair and clamp pair each share one PCell with dummies on
 either side, and the two pulse mirrors are interleaved about their reference (ABBA), so that all three share a
-centroid. It writes build/gds/pdrv.gds, 274.6 by 105.3 um, which is not committed. `signoff/pdrv.toml` holds it
+centroid. It writes build/gds/pdrv.gds, 274.6 by 114.3 um, which is not committed. `signoff/pdrv.toml` holds it
 to DRC, LVS and its extraction, and `signoff/aurlock.toml` simulates every bench with the extracted driver
 (capacitance only) and the other blocks as schematics. A planted slip in the layout, the cross pair's drains
 swapped, must fail LVS. The picture below was made by `layout/picture.py` (KLayout) from that layout.
