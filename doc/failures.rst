@@ -164,7 +164,7 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
    #. Attempt 10 with the sink at 30x: PG's fall 0.66 ns at tt with 0.5 mA and at most 1.07 ns at tt with
       0, 0.5 and 1 mA and at ff_hot with 0.5 and 1 mA, but the loop's phase margin at ff_hot with 1 mA fell
       to 44.5 deg (50.9 deg with 0.1 mA), since the weaker sink moves VON's pole down again. The load step
-      was not run with it.
+      at ss, 1.45 V and 125 C read 4.75 %.
 
    Attempts 7 to 11 were run on copies of the decks that signoff had written for this case and for the loop,
    psrr, dcload and driver benches, with the changed devices written in. Attempt 10 was also run by signoff
