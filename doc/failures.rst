@@ -174,8 +174,8 @@ Overshoot after the load falls at the slow corner, 1.45 V and 125 C
    9.72 %. Attempt 10 is the lead. In the CI run of commit 1d567c2 it met the step at tt, ss_cold and
    ff_hot (2.96, 2.78 and 3.62 %), the rejection at every corner and load (20.19 dB at ss_cold with 1 mA,
    where the kept circuit reads 12.81 dB) and the phase margin at every point (46.3 deg at ff_hot with
-   1 mA the lowest), and signoff sim read 4.67 % at ss, 1.45 V and 125 C. It needs a VON loop that does
-   not over-correct at 14.6 pF without losing the phase margin at ff_hot with 1 mA that attempt 11 lost.
+   1 mA the lowest). It needs a VON loop that does not over-correct at 14.6 pF without losing the phase
+   margin at ff_hot with 1 mA that attempt 11 lost.
 
 Faster driver
 -------------
