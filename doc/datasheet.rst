@@ -198,8 +198,10 @@ from that run's waveforms and figures.
 Open items
 ----------
 
-These rows of the CI run of 2026-12-25 (commit 8126ae9) are not met, and stand in the project's pending list with their
-reasons and recorded attempts.
+These rows are not met, and stand in the project's pending list with their reasons and recorded attempts. The
+figures come from the CI run of 2026-12-25 (commit 8126ae9), except the load step at ss, 1.45 V and 125 C, a point
+added to sign-off after that run, whose figure is from signoff sim of the loadstep bench there on the same devices
+(commit 9f3bf64), schematic with the extracted driver.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +212,9 @@ reasons and recorded attempts.
    * - Rejection of a 100 kHz supply tone
      - 12.81 dB at ss_cold with 1 mA
      - 20 dB
+   * - Load-step deviation, load falling from 1 to 0.1 mA at ss, 1.45 V, 125 C
+     - 9.72 %
+     - 5 %
    * - Dead times from MP off to MN on and from MN off to MP on
      - 4.05 and 5.85 ns at ss_cold
      - 1 to 3 ns

@@ -70,6 +70,10 @@ Worst point of each row in the CI run of 2026-12-25 (commit 8126ae9). The figure
 | Drift of the output over the loop-gain window, its last ten cycle averages less the ten just before it, one 4 us tone period apart so that the injected tones cancel (signed) | at least -1, at most 1 | -0.021395 | mV | ss_cold iload=0.001 | met on the schematic |
 | Model's largest output error against 2.50 V from 0 to 1 mA at the corner's supply, half the ripple included | at most 75 | 26.481 | mV | ff_hot | met on the schematic |
 
+The load step at ss, 1.45 V and 125 C (row step_deviation_hot_low, added after that run) is not met: 9.72 % against
+5 % when the load falls from 1 to 0.1 mA (`signoff sim` of the loadstep bench on the same devices, commit 9f3bf64,
+schematic with the extracted driver), and it stands in `signoff/pending`.
+
 That run ended in SIGNOFF OPEN for both configurations: every row is met or stands in `signoff/pending`, and
 every run gave its figures. The table was written by
 `tools/results.py` from that run's spec folder (its table, figures and run folders). The two rows of the model give the
