@@ -199,9 +199,9 @@ Open items
 ----------
 
 These rows are not met, and stand in the project's pending list with their reasons and recorded attempts. The
-figures come from the CI run of 2026-12-25 (commit 8126ae9), except the load step at ss, 1.45 V and 125 C, a point
-added to sign-off after that run, whose figure is from signoff sim of the loadstep bench there on the same devices
-(commit 9f3bf64), schematic with the extracted driver.
+figures are from schematic transistors with the extracted driver, in the CI run of 2026-12-25 (commit 8126ae9),
+except the load step at ss, 1.45 V and 125 C, a point added to sign-off after that run, whose figure is from signoff
+sim of the loadstep bench there on the same devices (commit 9f3bf64).
 
 .. list-table::
    :header-rows: 1
